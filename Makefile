@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 
 all: netlist
 
-netlist: $(CELLS:%=build/%.spice)
+netlist: $(CELLS:%=build/%.spice) build/kahtra_counter.vvp
 
 # xschem keeps its top cell as a comment unless top_is_subckt is set
 build/%.spice: xschem/%.sch xschem/%.sym
@@ -34,3 +34,7 @@ test: netlist unit signoff
 
 clean:
 	rm -rf build
+
+build/kahtra_counter.vvp: rtl/kahtra_counter.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $<

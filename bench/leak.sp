@@ -17,7 +17,9 @@ cosct OSC_T 0 10f
 xcore AC1 AC2 VOUT 0 VDD_T TEST_EN TCLK OSC_T kahtra_core
 
 * every stage latched, one plate at its OUT and the other at its IN;
-* pol swaps the plates, and the rest share of vout is a quarter a stage
+* pol swaps the plates, and the rest share of vout is a quarter a stage.
+* a stage that holds more than 0.1 V with its plates within 0.1 V of each
+* other sits on the symmetric solution, so no figure is printed then
 .nodeset v(xcore.RAIL)=0
 .nodeset v(xcore.P1)={0.25*vout} v(xcore.P2)={0.5*vout} v(xcore.P3)={0.75*vout}
 .nodeset v(xcore.xstage1.A)={pol*0.25*vout} v(xcore.xstage1.B)={(1-pol)*0.25*vout}
@@ -33,17 +35,31 @@ foreach polarity 1 0
   reset
   op
   let current = -i(vout) * 1e9
-  let imbalance1 = abs(v(xcore.xstage1.A) - v(xcore.xstage1.B))
-  let imbalance2 = abs(v(xcore.xstage2.A) - v(xcore.xstage2.B))
-  let imbalance3 = abs(v(xcore.xstage3.A) - v(xcore.xstage3.B))
-  let imbalance4 = abs(v(xcore.xstage4.A) - v(xcore.xstage4.B))
-  if (imbalance1 < 0.1) | (imbalance2 < 0.1) | (imbalance3 < 0.1) | (imbalance4 < 0.1)
+  let plates1 = v(xcore.xstage1.A) - v(xcore.xstage1.B)
+  let held1 = v(xcore.P1) - v(xcore.RAIL)
+  if (abs(plates1) lt 0.1) & (held1 gt 0.1)
     let balanced = 1
   end
-  if current > worst
+  let plates2 = v(xcore.xstage2.A) - v(xcore.xstage2.B)
+  let held2 = v(xcore.P2) - v(xcore.P1)
+  if (abs(plates2) lt 0.1) & (held2 gt 0.1)
+    let balanced = 1
+  end
+  let plates3 = v(xcore.xstage3.A) - v(xcore.xstage3.B)
+  let held3 = v(xcore.P3) - v(xcore.P2)
+  if (abs(plates3) lt 0.1) & (held3 gt 0.1)
+    let balanced = 1
+  end
+  let plates4 = v(xcore.xstage4.A) - v(xcore.xstage4.B)
+  let held4 = v(VOUT) - v(xcore.P3)
+  if (abs(plates4) lt 0.1) & (held4 gt 0.1)
+    let balanced = 1
+  end
+  if current gt worst
     let worst = current
   end
-  echo "polarity $polarity: $&current nA, rail $&v(xcore.RAIL) V, stage imbalance $&imbalance1 $&imbalance2 $&imbalance3 $&imbalance4 V"
+  echo "polarity $polarity: $&current nA, rail $&v(xcore.RAIL) V"
+  echo "  held by stage $&held1 $&held2 $&held3 $&held4 V, plate a-b $&plates1 $&plates2 $&plates3 $&plates4 V"
 end
 if balanced = 0
   echo "ileak_na = $&worst"

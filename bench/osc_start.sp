@@ -45,7 +45,7 @@ while 1
   let tlo = 0
   meas tran thi when v(OSC)='0.9*vrail' rise=6
   meas tran tlo when v(OSC)='0.1*vrail' fall=6
-  let pass = (thi > 0) & (tlo > 0) & (thi < 110u) & (tlo < 110u)
+  let pass = (thi gt 0) & (tlo gt 0) & (thi lt 110u) & (tlo lt 110u)
   if pass
     let hi_v = level
     set found = 1
@@ -55,19 +55,19 @@ while 1
   if $found = 0
     break
   end
-  if level = 0.40
+  if level eq 0.40
     let lo_v = 0.10
     let hi_v = 0.40
   end
   let width = hi_v - lo_v
-  if width < 0.0101
+  if width lt 0.0101
     break
   end
   let level = floor((lo_v + hi_v) / 2 * 100 + 0.5) / 100
-  if level >= hi_v
+  if level ge hi_v
     let level = hi_v - 0.01
   end
-  if level <= lo_v
+  if level le lo_v
     let level = lo_v + 0.01
   end
 end
