@@ -26,53 +26,61 @@ rtclk TCLK 0 1k
 cosct OSC_T 0 10f
 
 .save v(RAIL) v(OSC)
-.tran 2n 110u 0 20n
+.tran 2n 100u 0 20n
 
-* bisection on a 10 mV grid from 0.10 to 0.40 V: a level passes when the ring,
-* started by the rising rail, completes five periods below 10 % and above 90 %
-* of the rail within 100 us of the rail's start
+* vfull_v: the lowest source level on a 10 mV grid from 0.10 to 0.40 V at which the
+* ring, started from rest by the rising rail, completes five periods below 10 % and
+* above 90 % of the rail within 100 us of the rail's start. The source stands behind
+* 500 ohm, so the rail itself sits a little lower than the printed level.
+* Bisection on the grid index: 0.40 V must pass and 0.10 V must fail, else the search
+* stops there; a level that passes becomes the top, one that fails the bottom.
 .control
-set lo = 0.10
-set hi = 0.40
-set found = 0
-let level = 0.40
+let lo = 10
+let hi = 40
+let index = 40
+let tested = 0
+let verdict = 0
 while 1
+  let level = index / 100
   alterparam vlev = $&level
   reset
   run
-  meas tran vrail avg v(RAIL) from=100u to=110u
-  let thi = 0
-  let tlo = 0
+  meas tran vrail avg v(RAIL) from=90u to=100u
+  let thi = 1
+  let tlo = 1
   meas tran thi when v(OSC)='0.9*vrail' rise=6
   meas tran tlo when v(OSC)='0.1*vrail' fall=6
-  let pass = (thi gt 0) & (tlo gt 0) & (thi lt 110u) & (tlo lt 110u)
+  let pass = (thi lt 100u) & (tlo lt 100u)
+  echo "level $&level V: rail $&vrail V, sixth rise $&thi s, sixth fall $&tlo s, pass $&pass"
+  let tested = tested + 1
+  if tested eq 1
+    if pass eq 0
+      echo "note: the ring does not start at the top of the grid"
+      break
+    end
+    let index = lo
+    continue
+  end
+  if tested eq 2
+    if pass
+      let verdict = 10
+      break
+    end
+  end
   if pass
-    let hi_v = level
-    set found = 1
+    let hi = index
   else
-    let lo_v = level
+    let lo = index
   end
-  if $found = 0
+  if hi - lo le 1
+    let verdict = hi
     break
   end
-  if level eq 0.40
-    let lo_v = 0.10
-    let hi_v = 0.40
-  end
-  let width = hi_v - lo_v
-  if width lt 0.0101
-    break
-  end
-  let level = floor((lo_v + hi_v) / 2 * 100 + 0.5) / 100
-  if level ge hi_v
-    let level = hi_v - 0.01
-  end
-  if level le lo_v
-    let level = lo_v + 0.01
-  end
+  let index = floor((lo + hi) / 2)
 end
-if $found = 1
-  echo "vfull_v = $&hi_v"
+if verdict gt 0
+  let vfull = verdict / 100
+  echo "vfull_v = $&vfull"
 end
 .endc
 .end

@@ -1,0 +1,53 @@
+# test of the leak bench's balance check: with its .nodeset lines taken out, the
+# stages settle on the balanced solution and the bench must print no ileak_na.
+# Runs the bench through signoff at fast_hot on the netlists in build/ (make netlist).
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+set passed 0
+set failed 0
+
+proc check {name ok detail} {
+    global passed failed
+    if {$ok} {
+        incr passed
+        puts "ok   $name"
+    } else {
+        incr failed
+        puts "FAIL $name: $detail"
+    }
+}
+
+set channel [open bench/leak.sp]
+set deck [read $channel]
+close $channel
+set kept {}
+set dropped 0
+foreach line [split $deck \n] {
+    if {[string match -nocase ".nodeset*" $line]} {
+        incr dropped
+    } else {
+        lappend kept $line
+    }
+}
+check leak_has_nodeset [expr {$dropped >= 2}] "bench/leak.sp holds $dropped .nodeset lines"
+
+# the copy sits in build/ so that its ../spice include still resolves
+set channel [open build/leak_no_nodeset.sp w]
+puts -nonewline $channel [join $kept \n]
+close $channel
+
+set status [catch {exec signoff sim tests/cases/leak_no_nodeset.toml leak --corner fast_hot --samples 0 2>@1} output]
+set log build/signoff/leak_no_nodeset.sim.leak/spec/leak/fast_hot/run.log
+if {[catch {open $log} channel]} {
+    check no_nodeset_ran 0 "no run log; signoff said: $output"
+} else {
+    set text [read $channel]
+    close $channel
+    set ops [regexp -all -line {^polarity [01]: } $text]
+    check no_nodeset_ran [expr {$ops == 2}] "expected both polarities solved, found $ops; signoff said: $output"
+    check no_nodeset_prints_nothing [expr {![regexp -line {^ileak_na\s*=} $text]}] \
+        "the balanced solution printed a figure: [regexp -inline -line {^ileak_na.*$} $text]"
+}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
