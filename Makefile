@@ -1,3 +1,5 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 CELLS := kahtra_fbr kahtra_rosc kahtra_tmux kahtra_clkgen kahtra_cp_stage
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/kahtra.toml

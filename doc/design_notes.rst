@@ -114,4 +114,49 @@ bench needs before it prints count_err. Fix: the window is 65 us.
 Run times
 ---------
 
-RUN_TIMES
+Wall time of each run in the full run ``signoff run signoff/kahtra.toml`` of 2026-12-22
+on this machine (8 cores, up to 8 runs at once), read from the run folders' file times
+(deck written to log or post script done); the CI log gives the check totals only (spec
+562 s, faults 303 s, 866 s in all, 4126 CPU-seconds). With 8 runs sharing the cores a
+run's wall time is near its CPU time. The budget is the architecture's CPU budget per
+run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Per run
+     - Budget per run
+     - Status
+   * - halfcycle
+     - 14 (3 corners, vout 1.5 at tt, 10 samples at slow_cold)
+     - 29 s slow_cold, 47 s tt, 92 s fast_hot; mean 36 s
+     - 3 min
+     - within
+   * - osc_start (a search of seven runs)
+     - 23 (3 corners, 20 samples at slow_cold)
+     - 88 s slow_cold, 126 s tt, 277 s fast_hot; mean 100 s
+     - 1 min
+     - over: the ring is loaded by the clock generator and the four stages, as the
+       bench table asks, and every level runs 100 us
+   * - leak
+     - 1, and 1 under the n-well fault
+     - 1 s
+     - 10 s
+     - within
+   * - cosim
+     - 3, and 6 under the two cosim faults
+     - 110 s slow_cold, 161 s tt, 247 s fast_hot
+     - 1 min
+     - over: see "Cosim: run time and the pump load"
+
+Cosim: no margin at slow_cold
+-----------------------------
+
+``cosim`` at slow_cold gives count_err = 1 (full run: 56 counts against 57 reference
+edges), at the limit of 1 count. The counter reads OSC_T, which lags OSC through the
+test mux and the level shifter, so an OSC edge close to either end of the window can
+reach the counter on the other side of it. At tt and
+fast_hot the error is 0. The ±1 is the nature of the measurement, not a fault of the
+counter; no fix.

@@ -1,9 +1,11 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work. Each finding
-below gives the failing case, its severity, the fix taken into the design, and the
-test or run in this project that covers it. Where the covering part is not built yet,
+Findings 1 to 13 are those of the document "Design review of the architecture", which
+read the Kahtra architecture against the Kahtra specification before design work.
+Finding 14 is case 1 of a second review of the plan, filed as an issue; it was read,
+not simulated, before the fix here. Each finding gives the failing case, its severity,
+the fix taken into the design, and the test or run in this project that covers it. Where the covering part is not built yet,
 the row says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
@@ -23,8 +25,11 @@ the row says so, and the part stands in ``signoff/pending``.
      - ``.nodeset`` starts every stage latched, in each polarity, and the larger
        current is printed. Nothing is printed if a stage ends within 0.1 V of
        balance.
-     - ``leak`` bench, and ``tests/test_leak.tcl`` with the case
-       ``tests/cases/leak_no_nodeset.sp``, which must print nothing
+     - ``leak`` bench, and ``tests/test_leak.tcl``, which runs the bench with its
+       ``.nodeset`` lines taken out (configuration ``tests/cases/leak_no_nodeset.toml``)
+       at fast_hot and requires both operating points solved and no ileak_na printed.
+       A stage is counted as balanced when it holds more than 0.1 V with its plates
+       within 0.1 V (design notes: the balance rule)
    * - 2
      - The chain does not leak like eight switches in series. A latched stage holds
        about 0.25 V, so the chain leaks like its least leaky stage.
@@ -46,8 +51,9 @@ the row says so, and the part stands in ``signoff/pending``.
      - Self-test can fail in silicon with every row green
      - The reference is the rising edges of OSC at half the rail, and nothing is
        printed below 50 edges.
-     - ``cosim`` at every corner, and the case ``tests/cases/cosim_cut_input.sp``,
-       which must fail
+     - ``cosim`` at every corner; ``[[fault]]``
+       ``tests/faults/level_shifter_input_cut.patch`` with fails = spec:cosim_count;
+       ``tests/test_count_edges.tcl`` for the reference count
    * - 5
      - The level shifter's worst case (ss, 0 C, VDD_T 1.32 V) ran at no corner.
      - Self-test fails in silicon
@@ -88,8 +94,8 @@ the row says so, and the part stands in ``signoff/pending``.
    * - 12
      - Run time had no budget, and a full start search overruns CI.
      - Can block CI
-     - ``osc_start`` bisects on its 10 mV grid (about six runs), and each bench's
-       run time is recorded in the design notes.
+     - ``osc_start`` bisects on the index of its 10 mV grid (seven runs at
+       slow_cold), and each bench's run time is recorded in the design notes.
      - the CI log's times
    * - 13
      - The n-well to substrate diode is in neither the transistor model nor the
@@ -97,3 +103,15 @@ the row says so, and the part stands in ``signoff/pending``.
      - Minor
      - It is to be estimated from the well areas in the datasheet.
      - not built yet (datasheet)
+   * - 14
+     - No bench selected the tester clock: every bench held TEST_EN low, and cosim
+       compared the counter with OSC, ahead of the mux. A TCLK input tied to VSS, or a
+       TCLK branch that fails on a 1.08 to 1.32 V input over a 0.5 V rail, passed every
+       row, and on the tester CK would stop. (Second review of the plan, case 1.)
+     - Self-test and test-mode clocking dead in silicon with every row green
+     - ``cosim`` ends in a test phase: TEST_EN high and a 500 kHz TCLK, unlike the
+       ring's 0.9 to 3 MHz, and ``bench/count_edges.tcl`` prints count_err only if CK,
+       CLK and CLKB each rise as often as TCLK in that phase, within one edge.
+     - ``cosim`` at every corner (VDD_T 1.08 to 1.32 V); ``[[fault]]``
+       ``tests/faults/tclk_input_tied_vss.patch`` with fails = spec:cosim_count;
+       ``tests/test_count_edges.tcl`` cases with CK, CLK or CLKB dead or on the ring

@@ -20,7 +20,31 @@ input frequency, so the pump draws its charge straight from the rectified half-w
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic netlists of the five leaf cells (no block is
+drawn or extracted yet), made by the full run `signoff run signoff/kahtra.toml` of this
+tree on 2026-12-22 (verdict SIGNOFF OPEN: the model, logic and flow rows are not built
+yet and stand in `signoff/pending`). Rows the specification sets on the extracted layout
+are held to the schematic until the layout exists.
+
+| Row | Limit | Corner | Figure | Bench | Status |
+|---|---|---|---|---|---|
+| iout_typ | at least 1.0 uA | tt | 1.70 uA | halfcycle | met |
+| iout | at least 0.2 uA | every corner | 0.62 uA at slow_cold (1.70 tt, 4.48 fast_hot) | halfcycle | met |
+| rail_peak | at least 0.40 V | slow_cold, 10 samples | 0.545 V worst (0.545 to 0.546) | halfcycle | met |
+| osc_start | at most 0.30 V | slow_cold, 20 samples | 0.27 V in every sample | osc_start | met |
+| osc_startup | at most 0.30 V | every corner | 0.27 V at slow_cold (0.17 tt, 0.15 fast_hot) | osc_start | met |
+| pin | at most 10 uW | tt | 6.85 uW | halfcycle | met |
+| leak | at most 20 nA | fast_hot | 19.29 nA | leak | met |
+| cosim_count | at most 1 count | every corner | 1 at slow_cold (0 tt, 0 fast_hot) | cosim | met |
+| efficiency (stretch) | at least 15 % | tt | 24.8 % | halfcycle | met |
+| iout_1v5 (stretch) | at least 1.0 uA | tt | 1.43 uA | halfcycle | met |
+| model_iout, model_agree | | | not built yet | model | pending |
+| logic_bench, logic_reset | | | not built yet | logic | pending |
+| flow_violations, flow_setup, flow_hold | | | not built yet | flow | pending |
+
+The same run catches the three planted faults: the stage pMOS bulk on VSS (spec:leak),
+the level shifter's input cut (spec:cosim_count) and the test mux's TCLK input tied to
+VSS (spec:cosim_count, through the bench's test phase).
 
 ## Blocks
 
@@ -44,13 +68,15 @@ together with ngspice, xschem, Icarus Verilog and the IHP SG13G2 kit under
 `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends
 in SIGNOFF OPEN has every failing item listed in `signoff/pending`.
 
-On a fresh machine, the whole circuit runs at the typical corner and prints its figures
-with
+On a fresh machine, the first command installs what the project uses, netlists the
+schematics and runs the whole circuit (`halfcycle`) at the typical corner, printing its
+figures; the second runs every test and the whole sign-off over all corners, and prints
+`signoff/pending`:
 
-    make sim BENCH=halfcycle CORNER=tt
-
-and every test, with sign-off over all corners, runs with
-
+    .ci/setup && make sim
     .ci/run
 
-which installs what it needs and calls `make test`.
+`make sim BENCH=leak CORNER=fast_hot` runs one other bench at one corner. `.ci/run`
+calls `make test`, which netlists, runs the tests of the project's own measurement code
+(`tests/`), runs `signoff run signoff/kahtra.toml` and prints the pending list. The full
+run takes about 15 minutes on 8 cores (70 CPU-minutes).
