@@ -5,8 +5,7 @@ source [file join $here cases count_edges_cases.tcl]
 
 set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] count_edges_test.[pid]]
 file mkdir $work
-set passed 0
-set failed 0
+source [file join [file dirname [file normalize [info script]]] check.tcl]
 
 proc square {t period delay} {
     set phase [expr {fmod($t - $delay + 1000.0 * $period, $period) / $period}]
@@ -52,17 +51,6 @@ proc run_script {wave log} {
     return [list $status $output]
 }
 
-proc check {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "ok   $name"
-    } else {
-        incr failed
-        puts "FAIL $name: $detail"
-    }
-}
-
 foreach case $cases {
     lassign $case name settings count expected
     set wave [file join $work $name.txt]
@@ -99,5 +87,4 @@ lassign [run_script $good_wave ""] status output
 check no_arguments [expr {$status != 0}] "expected a failure, got: $output"
 
 file delete -force $work
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -3,19 +3,7 @@
 # Runs the bench through signoff at fast_hot on the netlists in build/ (make netlist).
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-set passed 0
-set failed 0
-
-proc check {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "ok   $name"
-    } else {
-        incr failed
-        puts "FAIL $name: $detail"
-    }
-}
+source [file join [file dirname [file normalize [info script]]] check.tcl]
 
 set channel [open bench/leak.sp]
 set deck [read $channel]
@@ -49,5 +37,4 @@ if {[catch {open $log} channel]} {
         "the balanced solution printed a figure: [regexp -inline -line {^ileak_na.*$} $text]"
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

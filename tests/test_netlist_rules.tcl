@@ -2,20 +2,8 @@
 # every transistor carries as, ad, ps and pd, and no finger is wider than 10 um, past
 # which the kit's PSP model gave a dead device in a first clock driver (design notes)
 set root [file dirname [file dirname [file normalize [info script]]]]
-set passed 0
-set failed 0
+source [file join [file dirname [file normalize [info script]]] check.tcl]
 set cells {kahtra_fbr kahtra_rosc kahtra_tmux kahtra_clkgen kahtra_cp_stage}
-
-proc check {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "ok   $name"
-    } else {
-        incr failed
-        puts "FAIL $name: $detail"
-    }
-}
 
 proc si {value} {
     set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
@@ -80,5 +68,4 @@ check rule_on_written_lines [expr {$devices == 4 && [llength $faults] == 3
 file delete $path
 check missing_netlist_fails [catch {netlist_faults $path}] "an absent netlist was read"
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish
