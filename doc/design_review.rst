@@ -64,7 +64,9 @@ the row says so, and the part stands in ``signoff/pending``.
      - Costs margin, can block ``iout_typ``
      - C_RAIL is 101 pF of MIM in ``kahtra_fbr``, and ``halfcycle`` prints
        ``rail_dip_v``.
-     - ``halfcycle`` at tt and fast_hot (``rail_dip_v``)
+     - ``halfcycle`` prints ``rail_dip_v`` at every corner in the full run: 0.066 V at
+       tt, over the 50 mV first-cut budget, with iout_typ met (design notes: rail dip).
+       No limit of the specification bounds it, so it gates nothing
    * - 7
      - A ring of 1 to 3 MHz at tt puts ``pin`` over 10 uW near 2.2 MHz.
      - Blocks ``pin``
