@@ -82,9 +82,10 @@ proc peak {rows name} {
     return $top
 }
 
-# rising edges of SIGNAL through a threshold while GATE is above half its peak;
-# the threshold is half the rail, or half the signal's own peak for TCLK
-proc gated_edges {rows name gate} {
+# rising edges of SIGNAL through half of LEVEL while GATE is above half its peak;
+# LEVEL is "rail" (the rail at each point, for the rail domain) or "own" (the
+# signal's own peak, for TCLK from the tester)
+proc gated_edges {rows name gate level} {
     set g [column $gate]
     set s [column $name]
     set r [column RAIL]
@@ -92,16 +93,12 @@ proc gated_edges {rows name gate} {
     if {$gate_peak <= 0.05} {
         fail "$gate never rises"
     }
-    set own_peak [peak $rows $name]
+    set own_half [expr {0.5 * [peak $rows $name]}]
     set edges 0
     set opened 0
     set previous ""
     foreach row $rows {
-        if {$name eq "TCLK"} {
-            set threshold [expr {0.5 * $own_peak}]
-        } else {
-            set threshold [expr {0.5 * [lindex $row $r]}]
-        }
+        set threshold [expr {$level eq "own" ? $own_half : 0.5 * [lindex $row $r]}]
         set high [expr {[lindex $row $s] > $threshold}]
         set open [expr {[lindex $row $g] > 0.5 * $gate_peak}]
         if {$open} {
@@ -124,16 +121,16 @@ if {$argc != 2} {
 lassign $argv wave log
 set rows [read_wave $wave]
 set count [read_count $log]
-set reference [gated_edges $rows OSC WIN]
+set reference [gated_edges $rows OSC WIN rail]
 puts "note: counter $count, reference $reference rising edges of OSC in the window"
 
-set tclk [gated_edges $rows TCLK TEST_EN]
+set tclk [gated_edges $rows TCLK TEST_EN own]
 if {$tclk < 5} {
     fail "only $tclk tester clock edges in the test phase"
 }
 set follows 1
 foreach name {CK CLK CLKB} {
-    set edges [gated_edges $rows $name TEST_EN]
+    set edges [gated_edges $rows $name TEST_EN rail]
     puts "note: test phase, $name $edges rising edges against TCLK $tclk"
     if {abs($edges - $tclk) > 1} {
         puts "note: $name does not follow TCLK, so no count_err"

@@ -28,6 +28,9 @@ xcore AC1 AC2 VOUT 0 VDD_T TEST_EN TCLK OSC_T kahtra_core
 .nodeset v(xcore.xstage4.A)={(0.75+pol*0.25)*vout} v(xcore.xstage4.B)={(0.75+(1-pol)*0.25)*vout}
 
 .control
+* the nets on each side of stages 1 to 4
+set ins = ( xcore.rail xcore.p1 xcore.p2 xcore.p3 )
+set outs = ( xcore.p1 xcore.p2 xcore.p3 vout )
 let worst = -1
 let balanced = 0
 foreach polarity 1 0
@@ -35,31 +38,18 @@ foreach polarity 1 0
   reset
   op
   let current = -i(vout) * 1e9
-  let plates1 = v(xcore.xstage1.A) - v(xcore.xstage1.B)
-  let held1 = v(xcore.P1) - v(xcore.RAIL)
-  if (abs(plates1) lt 0.1) & (held1 gt 0.1)
-    let balanced = 1
-  end
-  let plates2 = v(xcore.xstage2.A) - v(xcore.xstage2.B)
-  let held2 = v(xcore.P2) - v(xcore.P1)
-  if (abs(plates2) lt 0.1) & (held2 gt 0.1)
-    let balanced = 1
-  end
-  let plates3 = v(xcore.xstage3.A) - v(xcore.xstage3.B)
-  let held3 = v(xcore.P3) - v(xcore.P2)
-  if (abs(plates3) lt 0.1) & (held3 gt 0.1)
-    let balanced = 1
-  end
-  let plates4 = v(xcore.xstage4.A) - v(xcore.xstage4.B)
-  let held4 = v(VOUT) - v(xcore.P3)
-  if (abs(plates4) lt 0.1) & (held4 gt 0.1)
-    let balanced = 1
+  echo "polarity $polarity: $&current nA, rail $&v(xcore.RAIL) V"
+  foreach stage 1 2 3 4
+    let plates = v(xcore.xstage{$stage}.a) - v(xcore.xstage{$stage}.b)
+    let held = v($outs[$stage]) - v($ins[$stage])
+    if (abs(plates) lt 0.1) & (held gt 0.1)
+      let balanced = 1
+    end
+    echo "  stage $stage holds $&held V, plate a-b $&plates V"
   end
   if current gt worst
     let worst = current
   end
-  echo "polarity $polarity: $&current nA, rail $&v(xcore.RAIL) V"
-  echo "  held by stage $&held1 $&held2 $&held3 $&held4 V, plate a-b $&plates1 $&plates2 $&plates3 $&plates4 V"
 end
 if balanced = 0
   echo "ileak_na = $&worst"

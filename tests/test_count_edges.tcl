@@ -5,7 +5,7 @@ source [file join $here cases count_edges_cases.tcl]
 
 set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] count_edges_test.[pid]]
 file mkdir $work
-source [file join [file dirname [file normalize [info script]]] check.tcl]
+source [file join $here check.tcl]
 
 proc square {t period delay} {
     set phase [expr {fmod($t - $delay + 1000.0 * $period, $period) / $period}]

@@ -3,7 +3,7 @@
 # Runs the bench through signoff at fast_hot on the netlists in build/ (make netlist).
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-source [file join [file dirname [file normalize [info script]]] check.tcl]
+source [file join $root tests check.tcl]
 
 set channel [open bench/leak.sp]
 set deck [read $channel]
@@ -24,8 +24,11 @@ set channel [open build/leak_no_nodeset.sp w]
 puts -nonewline $channel [join $kept \n]
 close $channel
 
-set status [catch {exec signoff sim tests/cases/leak_no_nodeset.toml leak --corner fast_hot --samples 0 2>@1} output]
-set log build/signoff/leak_no_nodeset.sim.leak/spec/leak/fast_hot/run.log
+# a log left by an earlier run must not stand in for this one
+set folder build/signoff/leak_no_nodeset.sim.leak_no_nodeset
+file delete -force $folder
+set status [catch {exec signoff sim tests/cases/leak_no_nodeset.toml leak_no_nodeset --corner fast_hot --samples 0 2>@1} output]
+set log $folder/spec/leak_no_nodeset/fast_hot/run.log
 if {[catch {open $log} channel]} {
     check no_nodeset_ran 0 "no run log; signoff said: $output"
 } else {

@@ -2,7 +2,7 @@
 # every transistor carries as, ad, ps and pd, and no finger is wider than 10 um, past
 # which the kit's PSP model gave a dead device in a first clock driver (design notes)
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join [file dirname [file normalize [info script]]] check.tcl]
+source [file join $root tests check.tcl]
 set cells {kahtra_fbr kahtra_rosc kahtra_tmux kahtra_clkgen kahtra_cp_stage}
 
 proc si {value} {
