@@ -37,8 +37,9 @@ Ring oscillator: frequency spread
 ---------------------------------
 
 The ring runs near 1.7 to 2 MHz at a 0.55 V rail at tt and near 1 MHz at ss and a
-0.45 V rail in sandbox runs of ``kahtra_rosc`` alone; in ``cosim`` at a 0.5 V rail it gives
-94 rising edges in 65 us at tt and 0.87 MHz at slow_cold. The ratio of slow to typical,
+0.45 V rail in sandbox runs of ``kahtra_rosc`` alone (earlier runs, not kept); in
+``cosim`` at a 0.5 V rail it gives 94 rising edges in the 65 us window at tt and 57 at
+slow_cold, about 0.88 MHz (full run). The ratio of slow to typical,
 about 0.5, is below the 0.6 that the first-cut budgets aim at. It costs output current at
 slow_cold (0.62 uA there, against the 0.2 uA of the specification) but no row fails.
 No fix in the first cut.
@@ -108,8 +109,9 @@ tolerance stays.
 Cosim: too few edges at slow_cold
 ---------------------------------
 
-With a 45 us window the ring gave 39 reference edges at slow_cold, under the 50 that the
-bench needs before it prints count_err. Fix: the window is 65 us.
+With a 45 us window the ring gave 39 reference edges at slow_cold (signoff sim), under
+the 50 that the bench needs before it prints count_err. Fix: the window is 65 us, which
+gave 57 edges at slow_cold in the full run.
 
 Run times
 ---------

@@ -3,10 +3,11 @@ Design review
 
 Findings 1 to 13 are those of the document "Design review of the architecture", which
 read the Kahtra architecture against the Kahtra specification before design work.
-Finding 14 is case 1 of a second review of the plan, filed as an issue; it was read,
-not simulated, before the fix here. Each finding gives the failing case, its severity,
-the fix taken into the design, and the test or run in this project that covers it. Where the covering part is not built yet,
-the row says so, and the part stands in ``signoff/pending``.
+Finding 14 is case 1 of a second review of the plan, which read the plan and simulated
+nothing; the fix here was simulated. Each finding gives the failing case, its severity,
+the fix taken into the design, and the test or run in this project that covers it.
+Where the covering part is not built yet, the row says so, and the part stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
