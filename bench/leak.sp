@@ -16,34 +16,45 @@ cosct OSC_T 0 10f
 
 xcore AC1 AC2 VOUT 0 VDD_T TEST_EN TCLK OSC_T kahtra_core
 
-* every stage latched, one plate at its OUT and the other at its IN;
-* pol swaps the plates, and the rest share of vout is a quarter a stage.
-* a stage that holds more than 0.1 V with its plates within 0.1 V of each
-* other sits on the symmetric solution, so no figure is printed then
-.nodeset v(xcore.RAIL)=0
-.nodeset v(xcore.P1)={0.25*vout} v(xcore.P2)={0.5*vout} v(xcore.P3)={0.75*vout}
-.nodeset v(xcore.xstage1.A)={pol*0.25*vout} v(xcore.xstage1.B)={(1-pol)*0.25*vout}
-.nodeset v(xcore.xstage2.A)={(0.25+pol*0.25)*vout} v(xcore.xstage2.B)={(0.25+(1-pol)*0.25)*vout}
-.nodeset v(xcore.xstage3.A)={(0.5+pol*0.25)*vout} v(xcore.xstage3.B)={(0.5+(1-pol)*0.25)*vout}
-.nodeset v(xcore.xstage4.A)={(0.75+pol*0.25)*vout} v(xcore.xstage4.B)={(0.75+(1-pol)*0.25)*vout}
+* every stage starts latched, one plate at its OUT and the other at its IN, and
+* pol swaps the plates. The latched state is the stable one, so the transient
+* settles there; a bare operating point can land on the balanced solution
+.ic v(xcore.RAIL)=0
+.ic v(xcore.P1)={0.25*vout} v(xcore.P2)={0.5*vout} v(xcore.P3)={0.75*vout}
+.ic v(xcore.xstage1.A)={pol*0.25*vout} v(xcore.xstage1.B)={(1-pol)*0.25*vout}
+.ic v(xcore.xstage2.A)={(0.25+pol*0.25)*vout} v(xcore.xstage2.B)={(0.25+(1-pol)*0.25)*vout}
+.ic v(xcore.xstage3.A)={(0.5+pol*0.25)*vout} v(xcore.xstage3.B)={(0.5+(1-pol)*0.25)*vout}
+.ic v(xcore.xstage4.A)={(0.75+pol*0.25)*vout} v(xcore.xstage4.B)={(0.75+(1-pol)*0.25)*vout}
 
+.save i(vout) v(xcore.RAIL) v(xcore.P1) v(xcore.P2) v(xcore.P3) v(VOUT)
+.save v(xcore.xstage1.A) v(xcore.xstage1.B) v(xcore.xstage2.A) v(xcore.xstage2.B)
+.save v(xcore.xstage3.A) v(xcore.xstage3.B) v(xcore.xstage4.A) v(xcore.xstage4.B)
+
+* a stage that holds more than 0.1 V with its plates closer than half of what it
+* holds has fallen onto the balanced solution, and a current that still moves by
+* more than 1 % over the last 1 ms has not settled; no figure is printed then
 .control
-* the nets on each side of stages 1 to 4
 set ins = ( xcore.rail xcore.p1 xcore.p2 xcore.p3 )
 set outs = ( xcore.p1 xcore.p2 xcore.p3 vout )
 let worst = -1
-let balanced = 0
+let rejected = 0
 foreach polarity 1 0
   alterparam pol = $polarity
   reset
-  op
-  let current = -i(vout) * 1e9
-  echo "polarity $polarity: $&current nA, rail $&v(xcore.RAIL) V"
+  tran 1u 10m 0 50u
+  meas tran current find i(vout) at=10m
+  meas tran current_before find i(vout) at=9m
+  let current = -current * 1e9
+  let drift = 100 * abs(current + current_before * 1e9) / abs(current)
+  echo "polarity $polarity: $&current nA, drift over the last 1 ms $&drift %"
+  if drift gt 1
+    let rejected = 1
+  end
   foreach stage 1 2 3 4
-    let plates = v(xcore.xstage{$stage}.a) - v(xcore.xstage{$stage}.b)
-    let held = v($outs[$stage]) - v($ins[$stage])
-    if (abs(plates) lt 0.1) & (held gt 0.1)
-      let balanced = 1
+    let plates = v(xcore.xstage{$stage}.a)[length(time) - 1] - v(xcore.xstage{$stage}.b)[length(time) - 1]
+    let held = v($outs[$stage])[length(time) - 1] - v($ins[$stage])[length(time) - 1]
+    if (abs(plates) lt 0.5 * held) & (held gt 0.1)
+      let rejected = 1
     end
     echo "  stage $stage holds $&held V, plate a-b $&plates V"
   end
@@ -51,7 +62,7 @@ foreach polarity 1 0
     let worst = current
   end
 end
-if balanced = 0
+if rejected = 0
   echo "ileak_na = $&worst"
 end
 .endc

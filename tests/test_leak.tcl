@@ -1,4 +1,4 @@
-# test of the leak bench's balance check: with its .nodeset lines taken out, the
+# test of the leak bench's balance check: with its .ic lines taken out, the
 # stages settle on the balanced solution and the bench must print no ileak_na.
 # Runs the bench through signoff at fast_hot on the netlists in build/ (make netlist).
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -11,32 +11,32 @@ close $channel
 set kept {}
 set dropped 0
 foreach line [split $deck \n] {
-    if {[string match -nocase ".nodeset*" $line]} {
+    if {[string match -nocase ".ic *" $line]} {
         incr dropped
     } else {
         lappend kept $line
     }
 }
-check leak_has_nodeset [expr {$dropped >= 2}] "bench/leak.sp holds $dropped .nodeset lines"
+check leak_has_ic [expr {$dropped >= 2}] "bench/leak.sp holds $dropped .ic lines"
 
 # the copy sits in build/ so that its ../spice include still resolves
-set channel [open build/leak_no_nodeset.sp w]
+set channel [open build/leak_no_ic.sp w]
 puts -nonewline $channel [join $kept \n]
 close $channel
 
 # a log left by an earlier run must not stand in for this one
-set folder build/signoff/leak_no_nodeset.sim.leak_no_nodeset
+set folder build/signoff/leak_no_ic.sim.leak_no_ic
 file delete -force $folder
-set status [catch {exec signoff sim tests/cases/leak_no_nodeset.toml leak_no_nodeset --corner fast_hot --samples 0 2>@1} output]
-set log $folder/spec/leak_no_nodeset/fast_hot/run.log
+set status [catch {exec signoff sim tests/cases/leak_no_ic.toml leak_no_ic --corner fast_hot --samples 0 2>@1} output]
+set log $folder/spec/leak_no_ic/fast_hot/run.log
 if {[catch {open $log} channel]} {
-    check no_nodeset_ran 0 "no run log; signoff said: $output"
+    check no_ic_ran 0 "no run log; signoff said: $output"
 } else {
     set text [read $channel]
     close $channel
     set ops [regexp -all -line {^polarity [01]: } $text]
-    check no_nodeset_ran [expr {$ops == 2}] "expected both polarities solved, found $ops; signoff said: $output"
-    check no_nodeset_prints_nothing [expr {![regexp -line {^ileak_na\s*=} $text]}] \
+    check no_ic_ran [expr {$ops == 2}] "expected both polarities solved, found $ops; signoff said: $output"
+    check no_ic_prints_nothing [expr {![regexp -line {^ileak_na\s*=} $text]}] \
         "the balanced solution printed a figure: [regexp -inline -line {^ileak_na.*$} $text]"
 }
 

@@ -32,12 +32,12 @@ C {lab_pin.sym} 620 -30 0 1 {name=l8 lab=RAIL}
 C {lab_pin.sym} 580 0 0 0 {name=l9 lab=CK}
 C {lab_pin.sym} 620 30 0 1 {name=l10 lab=S1}
 C {lab_pin.sym} 620 0 0 1 {name=l11 lab=RAIL}
-T {nor latch with the far phase: non-overlap} 660 40 0 0 0.2 0.2 {}
+T {nor latch on the far nor: shortest gap that stays positive} 660 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MP1B l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 920 -30 0 1 {name=l12 lab=S1}
-C {lab_pin.sym} 880 0 0 0 {name=l13 lab=CLKB}
+C {lab_pin.sym} 880 0 0 0 {name=l13 lab=X2}
 C {lab_pin.sym} 920 30 0 1 {name=l14 lab=X1}
 C {lab_pin.sym} 920 0 0 1 {name=l15 lab=RAIL}
 T {series pmos, 2x width} 960 40 0 0 0.2 0.2 {}
@@ -53,7 +53,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MN1B l=0.5u w=1u ng=1 m=1 model=
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 1520 -30 0 1 {name=l20 lab=X1}
-C {lab_pin.sym} 1480 0 0 0 {name=l21 lab=CLKB}
+C {lab_pin.sym} 1480 0 0 0 {name=l21 lab=X2}
 C {lab_pin.sym} 1520 30 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 1520 0 0 1 {name=l23 lab=VSS}
 T {nor pull-down} 1560 40 0 0 0.2 0.2 {}
@@ -69,7 +69,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 300 260 0 0 {name=MP2B l=0.5u w=4u ng=1 m=1 model
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 320 230 0 1 {name=l28 lab=S2}
-C {lab_pin.sym} 280 260 0 0 {name=l29 lab=CLK}
+C {lab_pin.sym} 280 260 0 0 {name=l29 lab=X1}
 C {lab_pin.sym} 320 290 0 1 {name=l30 lab=X2}
 C {lab_pin.sym} 320 260 0 1 {name=l31 lab=RAIL}
 T {series pmos, 2x width} 360 300 0 0 0.2 0.2 {}
@@ -85,7 +85,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 900 260 0 0 {name=MN2B l=0.5u w=1u ng=1 m=1 model
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 920 230 0 1 {name=l36 lab=X2}
-C {lab_pin.sym} 880 260 0 0 {name=l37 lab=CLK}
+C {lab_pin.sym} 880 260 0 0 {name=l37 lab=X1}
 C {lab_pin.sym} 920 290 0 1 {name=l38 lab=VSS}
 C {lab_pin.sym} 920 260 0 1 {name=l39 lab=VSS}
 T {nor pull-down} 960 300 0 0 0.2 0.2 {}

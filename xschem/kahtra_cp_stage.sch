@@ -9,33 +9,33 @@ C {iopin.sym} -200 -360 0 0 {name=p1 lab=OUT}
 C {ipin.sym} -200 -320 0 0 {name=p2 lab=CLK}
 C {ipin.sym} -200 -280 0 0 {name=p3 lab=CLKB}
 C {iopin.sym} -200 -240 0 0 {name=p4 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=0.5u w=3.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=1.52p ps=17.36u pd=8.76u}
+as=1.19p ad=0.665p ps=8.36u pd=4.26u}
 C {lab_pin.sym} 20 -30 0 1 {name=l0 lab=A}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=B}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=IN}
 C {lab_pin.sym} 20 0 0 1 {name=l3 lab=VSS}
-T {l=0.5u: best on/off ratio at low vgs} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MN2 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+T {3.5u: half the off current of 8u, about 9 nA at ff 70 C} 60 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MN2 l=0.5u w=3.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=1.52p ps=17.36u pd=8.76u}
+as=1.19p ad=0.665p ps=8.36u pd=4.26u}
 C {lab_pin.sym} 320 -30 0 1 {name=l4 lab=B}
 C {lab_pin.sym} 280 0 0 0 {name=l5 lab=A}
 C {lab_pin.sym} 320 30 0 1 {name=l6 lab=IN}
 C {lab_pin.sym} 320 0 0 1 {name=l7 lab=VSS}
-T {settles 4 pF well inside a half period} 360 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP1 l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+T {l=0.5u: best on/off ratio at low vgs} 360 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP1 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.44p ad=3.04p ps=33.36u pd=16.76u}
+as=2.72p ad=1.52p ps=17.36u pd=8.76u}
 C {lab_pin.sym} 620 -30 0 1 {name=l8 lab=OUT}
 C {lab_pin.sym} 580 0 0 0 {name=l9 lab=B}
 C {lab_pin.sym} 620 30 0 1 {name=l10 lab=A}
 C {lab_pin.sym} 620 0 0 1 {name=l11 lab=OUT}
-T {well tied to out, 2x the nmos} 660 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MP2 l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+T {well tied to out, narrow: it conducts back in the gap} 660 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MP2 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.44p ad=3.04p ps=33.36u pd=16.76u}
+as=2.72p ad=1.52p ps=17.36u pd=8.76u}
 C {lab_pin.sym} 920 -30 0 1 {name=l12 lab=OUT}
 C {lab_pin.sym} 880 0 0 0 {name=l13 lab=A}
 C {lab_pin.sym} 920 30 0 1 {name=l14 lab=B}
