@@ -1,18 +1,24 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 CELLS := kahtra_fbr kahtra_rosc kahtra_tmux kahtra_clkgen kahtra_cp_stage
+DRAWN := kahtra_cp_stage kahtra_clkgen
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/kahtra.toml
+CONFIGS := signoff/kahtra_cp_stage.toml signoff/kahtra_clkgen.toml signoff/kahtra.toml
 BENCH ?= halfcycle
 CORNER ?= tt
+PYTHON_EXE ?= python3
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist sim test unit signoff clean
+.PHONY: all netlist layout sim test unit signoff crossings plots clean
 
-all: netlist
+all: netlist layout
 
 netlist: $(CELLS:%=build/%.spice) build/kahtra_counter.vvp
+
+layout: $(DRAWN:%=build/layout/%.gds)
 
 # xschem keeps its top cell as a comment unless top_is_subckt is set
 build/%.spice: xschem/%.sch xschem/%.sym
@@ -21,18 +27,37 @@ build/%.spice: xschem/%.sch xschem/%.sym
 		-o $(CURDIR)/build -N $*.spice $<
 	@test -s $@
 
-sim: netlist
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 \
+		|| { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@
+
+sim: netlist layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 unit:
 	tclsh tests/run.tcl
 
-signoff: netlist
-	signoff run $(CONFIG)
+# every configuration runs even when one fails, and any failure fails the target
+signoff: netlist layout
+	@status=0; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
 
-test: netlist unit signoff
+test: netlist layout unit signoff
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
+
+# once, outside CI: each block's shortest bench at the crossings of the ranges
+crossings: netlist layout
+	tclsh bench/crossings.tcl run
+
+# layout pictures for the README, drawn from the built GDS
+plots: layout
+	$(PYTHON_EXE) doc/render_layout.py build/layout/kahtra_cp_stage.gds doc/kahtra_cp_stage.png
+	$(PYTHON_EXE) doc/render_layout.py build/layout/kahtra_clkgen.gds doc/kahtra_clkgen.png
 
 clean:
 	rm -rf build

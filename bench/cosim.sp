@@ -1,25 +1,23 @@
 * kahtra cosim: the self-test counter in icarus against the transistor ring, and the tester clock path
-* the ring, test mux and clock generator run on a 0.5 v dc rail; the pump stages are
-* replaced by their load on each clock phase, so the rail is not pulled down by pumping
-.param vdd=0.6 vdd_t=1.2 vrail=0.5
+.param vdd=0.6 vdd_t=1.2 vsource=0.53
 
-* rail from a dc source through 500 ohm, real rise
-vsup s 0 pwl 0 0 10u {vrail}
-rsup s RAIL 500
-
-* bridge at rest gives the rail its reservoir
-rac1 AC1 0 500
-rac2 AC2 0 500
+* the rail's only way in is the bridge, so the tester supplies a dc level across
+* AC1 and AC2 behind 500 ohm, with a real rise; the source stands above the 0.5 V
+* that the rail must sit at by the bridge's drop under the pump's draw
+vsup s AC2 pwl 0 0 10u {vsource}
+rsup s AC1 500
 xfbr AC1 AC2 RAIL 0 kahtra_fbr
 
 xrosc RAIL OSC 0 kahtra_rosc
 xtmux RAIL OSC TEST_EN TCLK VDD_T CK OSC_T 0 kahtra_tmux
 xclkgen RAIL CK CLK CLKB 0 kahtra_clkgen
 
-* four pump stages on each phase: a 4 pf flying capacitor whose top plate sits
-* at a held stage voltage, and its 200 fF bottom-plate parasitic
-cclk CLK 0 16.8p
-cclkb CLKB 0 16.8p
+* the clock generator drives the four pump stages into the 1.0 V output
+xstage1 RAIL P1 CLK CLKB 0 kahtra_cp_stage
+xstage2 P1 P2 CLK CLKB 0 kahtra_cp_stage
+xstage3 P2 P3 CLK CLKB 0 kahtra_cp_stage
+xstage4 P3 VOUT CLK CLKB 0 kahtra_cp_stage
+vout VOUT 0 1.0
 
 * tester supply, reset and a 65 us count window: 50 edges need 0.77 mhz, and the
 * ring runs at 0.87 mhz at slow_cold. Then a test phase with TEST_EN high and a
@@ -55,6 +53,11 @@ aout [c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15] [b0 b1 b2 b3 b4 b5 
 * counts the reference from the waveform
 .control
 run
+
+* the rail's mean over the count window; the source level is fixed, so the
+* rail sits below it by the pump's draw through 500 ohm
+meas tran rail_mean_v avg v(RAIL) from=12.02u to=77.02u
+
 let count = v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3) + 16*v(b4) + 32*v(b5) + 64*v(b6) + 128*v(b7)
 let count = count + 256*v(b8) + 512*v(b9) + 1024*v(b10) + 2048*v(b11) + 4096*v(b12)
 let count = count + 8192*v(b13) + 16384*v(b14) + 32768*v(b15)

@@ -52,6 +52,26 @@ foreach cell $cells {
         "[expr {$devices == 0 ? {no transistors found} : [join $faults {; }]}]"
 }
 
+# the leak bench starts the stage's plates by name, and ngspice only warns about an
+# .ic on a net that is gone, so the flying capacitors' top plates must be A and B
+proc plate_nets {path} {
+    set channel [open $path]
+    set plates {}
+    while {[gets $channel line] >= 0} {
+        if {[regexp {^\S+\s+(\S+)\s+\S+\s+cap_cmim\M} $line -> plate]} {
+            lappend plates $plate
+        }
+    }
+    close $channel
+    return [lsort $plates]
+}
+set path [file join $root build kahtra_cp_stage.spice]
+if {[catch {plate_nets $path} plates]} {
+    check stage_plates_a_b 0 "can't read $path (run make netlist): $plates"
+} else {
+    check stage_plates_a_b [expr {$plates eq {A B}}] "top plates of the flying capacitors: $plates"
+}
+
 # the rule on lines written here: a wide single finger, a missing pd and a garbled width
 set path [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] netlist_rules.[pid].spice]
 set channel [open $path w]
@@ -67,5 +87,14 @@ check rule_on_written_lines [expr {$devices == 4 && [llength $faults] == 3
     && [string match "*XM3: not a number: 8x*" $faults]}] "found: $faults"
 file delete $path
 check missing_netlist_fails [catch {netlist_faults $path}] "an absent netlist was read"
+
+# a renamed plate must show
+set channel [open $path w]
+puts $channel "XC1 TOP CLK cap_cmim w=51.6u l=51.6u m=1"
+puts $channel "XC2 B CLKB cap_cmim w=51.6u l=51.6u m=1"
+close $channel
+set plates [plate_nets $path]
+check renamed_plate_found [expr {$plates eq {B TOP}}] "found: $plates"
+file delete $path
 
 finish

@@ -40,22 +40,6 @@ C {lab_pin.sym} 880 0 0 0 {name=l13 lab=AC1}
 C {lab_pin.sym} 920 30 0 1 {name=l14 lab=AC2}
 C {lab_pin.sym} 920 0 0 1 {name=l15 lab=RAIL}
 T {4x the nmos for equal drop} 960 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C1 model=cap_cmim w=130u l=130u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 -30 0 0 {name=l16 lab=RAIL}
-C {lab_pin.sym} 1200 30 0 0 {name=l17 lab=VSS}
-T {c_rail quarter, 25 pF: 100 pF holds the edge dip near 50 mV} 1260 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=C2 model=cap_cmim w=130u l=130u m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 -30 0 0 {name=l18 lab=RAIL}
-C {lab_pin.sym} 1500 30 0 0 {name=l19 lab=VSS}
-T {c_rail quarter, 25 pF: 100 pF holds the edge dip near 50 mV} 1560 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=C3 model=cap_cmim w=130u l=130u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 230 0 0 {name=l20 lab=RAIL}
-C {lab_pin.sym} 0 290 0 0 {name=l21 lab=VSS}
-T {c_rail quarter, 25 pF: 100 pF holds the edge dip near 50 mV} 60 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 260 0 0 {name=C4 model=cap_cmim w=130u l=130u m=1 spiceprefix=X}
-C {lab_pin.sym} 300 230 0 0 {name=l22 lab=RAIL}
-C {lab_pin.sym} 300 290 0 0 {name=l23 lab=VSS}
-T {c_rail quarter, 25 pF: 100 pF holds the edge dip near 50 mV} 360 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 260 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 600 230 0 0 {name=l24 lab=AC1}
 C {lab_pin.sym} 600 290 0 0 {name=l25 lab=VSS}
@@ -64,3 +48,52 @@ C {sg13g2_pr/cap_cpara.sym} 900 260 0 0 {name=C6 model=cparasitic C=20f spicepre
 C {lab_pin.sym} 900 230 0 0 {name=l26 lab=AC2}
 C {lab_pin.sym} 900 290 0 0 {name=l27 lab=VSS}
 T {pad and wire estimate} 960 300 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=C1 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 490 0 0 {name=l28 lab=RAIL}
+C {lab_pin.sym} 0 550 0 0 {name=l29 lab=VSS}
+T {c_rail twelfth, 8.4 pF: MIM.g caps a device at 75 x 75 um} 60 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 520 0 0 {name=C2 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 490 0 0 {name=l30 lab=RAIL}
+C {lab_pin.sym} 300 550 0 0 {name=l31 lab=VSS}
+T {c_rail twelfth, 8.4 pF: MIM.g caps a device at 75 x 75 um} 360 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 520 0 0 {name=C3 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 490 0 0 {name=l32 lab=RAIL}
+C {lab_pin.sym} 600 550 0 0 {name=l33 lab=VSS}
+T {c_rail twelfth, 8.4 pF: MIM.g caps a device at 75 x 75 um} 660 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 520 0 0 {name=C4 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
+C {lab_pin.sym} 900 490 0 0 {name=l34 lab=RAIL}
+C {lab_pin.sym} 900 550 0 0 {name=l35 lab=VSS}
+T {c_rail twelfth, 8.4 pF: MIM.g caps a device at 75 x 75 um} 960 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 520 0 0 {name=C7 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 490 0 0 {name=l36 lab=RAIL}
+C {lab_pin.sym} 1200 550 0 0 {name=l37 lab=VSS}
+T {c_rail twelfth, 8.4 pF: MIM.g caps a device at 75 x 75 um} 1260 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 520 0 0 {name=C8 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 490 0 0 {name=l38 lab=RAIL}
+C {lab_pin.sym} 1500 550 0 0 {name=l39 lab=VSS}
+T {c_rail twelfth, 8.4 pF: MIM.g caps a device at 75 x 75 um} 1560 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 780 0 0 {name=C9 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 750 0 0 {name=l40 lab=RAIL}
+C {lab_pin.sym} 0 810 0 0 {name=l41 lab=VSS}
+T {c_rail twelfth, 8.4 pF: MIM.g caps a device at 75 x 75 um} 60 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 780 0 0 {name=C10 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 750 0 0 {name=l42 lab=RAIL}
+C {lab_pin.sym} 300 810 0 0 {name=l43 lab=VSS}
+T {c_rail twelfth, 8.4 pF: MIM.g caps a device at 75 x 75 um} 360 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 780 0 0 {name=C11 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 750 0 0 {name=l44 lab=RAIL}
+C {lab_pin.sym} 600 810 0 0 {name=l45 lab=VSS}
+T {c_rail twelfth, 8.4 pF: MIM.g caps a device at 75 x 75 um} 660 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 780 0 0 {name=C12 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
+C {lab_pin.sym} 900 750 0 0 {name=l46 lab=RAIL}
+C {lab_pin.sym} 900 810 0 0 {name=l47 lab=VSS}
+T {c_rail twelfth, 8.4 pF: MIM.g caps a device at 75 x 75 um} 960 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 780 0 0 {name=C13 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 750 0 0 {name=l48 lab=RAIL}
+C {lab_pin.sym} 1200 810 0 0 {name=l49 lab=VSS}
+T {c_rail twelfth, 8.4 pF: MIM.g caps a device at 75 x 75 um} 1260 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 780 0 0 {name=C14 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 750 0 0 {name=l50 lab=RAIL}
+C {lab_pin.sym} 1500 810 0 0 {name=l51 lab=VSS}
+T {c_rail twelfth, 8.4 pF: MIM.g caps a device at 75 x 75 um} 1560 820 0 0 0.2 0.2 {}
