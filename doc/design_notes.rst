@@ -1,10 +1,11 @@
 Design notes
 ============
 
-Each design failure met while building the first cut, with its cause and its fix.
-Figures name the run that made them; all are from the schematic netlists (no block is
-drawn yet). "signoff sim" runs are ``signoff sim signoff/kahtra.toml BENCH --corner C
---samples 0``; "the full run" is ``signoff run signoff/kahtra.toml`` on the same tree.
+Each design failure met while building Kahtra, with its cause and its fix, in the order
+met. Figures name the run that made them and whether they come from the schematic or
+the extracted layout. "signoff sim" runs are ``signoff sim signoff/kahtra.toml BENCH
+--corner C --samples 0`` on the tree of that section; "the full run" is ``signoff run``
+on every configuration in ``signoff/``.
 
 Clock generator: a dead output driver
 -------------------------------------
@@ -57,15 +58,92 @@ last taper costs the non-overlap.
 Leak: the balance rule and the lightly loaded stages
 ----------------------------------------------------
 
-At rest at fast_hot, latched, the stages do not share V_OUT evenly: stages 1 and 2 hold
-about 0.076 V each, stage 3 0.176 V and stage 4 0.666 V (``leak``, signoff sim). A stage
-that holds less than 0.1 V is always within 0.1 V of balance by the difference of its
-plates, so the rule as first written printed nothing in any state. Fix: a stage counts as
-balanced when it holds more than 0.1 V between IN and OUT while its two top plates are
-within 0.1 V of each other. With the nodesets removed, every stage holds 0.20 to 0.28 V
-with its plates equal, the current is 190.7 nA, and the rule prints nothing, which
-``tests/test_leak.tcl`` checks. Latched, the figure is 19.29 nA in both polarities,
-against the 20 nA of the specification: met, with little margin.
+At rest at fast_hot, latched, the stages do not share V_OUT evenly. With the first-cut
+stage, stages 1 and 2 held about 0.076 V each, stage 3 0.176 V and stage 4 0.666 V
+(``leak``, signoff sim). A stage that holds less than 0.1 V is always within 0.1 V of
+balance by the difference of its plates, so the rule as first written printed nothing in
+any state. The first fix counted a stage as balanced when it held more than 0.1 V with its
+plates within 0.1 V, which in turn fired on a correctly latched stage that holds 0.10 to
+0.11 V. The rule is now relative: a stage that holds more than 0.1 V is balanced when its
+plates end closer than half of what it holds. Without the latched start every stage holds
+0.20 to 0.28 V with its plates equal, the current is 190.7 nA, and the bench prints
+nothing, which ``tests/test_leak.tcl`` checks.
+
+Leak: where Newton's method lands
+---------------------------------
+
+The first ``leak`` took one operating point per polarity from ``.nodeset`` values. A
+resized stage, or one with inner nodes that get no nodeset, could land on the balanced
+solution, and 20 operating points (10 samples in two polarities) all had to land
+latched. Fix: ``.ic`` (without ``uic``) starts every stage latched and a transient with
+nothing switching settles the chain, because the latched state is the stable one. The
+first transient of 1 ms was too short for the narrowed stage: its current still moved by
+3.8 % over the last 100 us, because the stages share V_OUT through currents of a few nA
+on 4 pF plates. The transient is 10 ms, and the bench prints no figure when the current
+moves by more than 1 % over its last 1 ms (0.00005 % at fast_hot, signoff sim).
+
+Leak: margin on the stage switches
+----------------------------------
+
+The first-cut stage (nMOS 8 um, pMOS 16 um, both L = 0.5 um) leaked 19.29 nA at fast_hot
+against the 20 nA limit. The switches run in weak inversion even at tt, because a
+cross-coupled stage drives each gate from the opposite plate, which is only 0.1 to 0.3 V
+beyond the switch's source while charge moves. The plates therefore do not settle within
+a half period, and every cut in width costs output current, unlike the 10 ns settling
+that the plan assumed. The attempts, all on the schematic with signoff sim (leak at
+fast_hot; halfcycle at tt and slow_cold with the clock driver of the next section):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage switches (nMOS; pMOS)
+     - leak, nA
+     - iout tt, uA
+     - iout slow_cold, uA
+     - reverse share tt
+   * - 8 um; 16 um, L = 0.5 um (first cut)
+     - 19.29
+     - 1.72
+     - 0.62
+     - 4.1 %
+   * - 4 um, L = 0.2 um; 8 um, L = 0.2 um
+     - 6.1
+     - 1.32
+     - 0.41
+     - 24.5 % (first clock driver)
+   * - 8 um, L = 0.13 um; 16 um, L = 0.5 um
+     - 5.4
+     - 1.25
+     -
+     - 16.8 %
+   * - two 16 um nMOS in series, L = 0.5 um; 16 um
+     - 23.2
+     -
+     -
+     -
+   * - 4 um; 8 um, L = 0.5 um
+     - 9.7
+     - 1.58
+     - 0.57
+     - 2.3 %
+   * - 3 um; 8 um, L = 0.5 um
+     - 7.3
+     - 1.52
+     - 0.54
+     - 3.5 %
+   * - 3.5 um; 8 um, L = 0.5 um (kept, two fingers each)
+     - 7.5
+     - 1.52
+     - 
+     - 3.7 %
+
+Short nMOS leak less at Vgs = 0 because of the reverse short-channel effect, but drive
+less still. A stacked nMOS leaks more, because the pair acts as one longer device with a
+lower threshold. The nMOS carries most of the latched current (halving it took the first
+cut from 19.3 to 11.3 nA, halving the pMOS to 16.2 nA), while the pMOS sets the current
+that flows back in the non-overlap gap, so the kept stage narrows both. Over 10
+fixed-seed mismatch samples at fast_hot the kept stage leaks 7.41 to 7.98 nA (``signoff
+sim ... leak --samples 10``).
 
 Leak: the n-well fault is caught by a missing figure
 ----------------------------------------------------
@@ -97,14 +175,25 @@ Cosim: run time and the pump load
 ---------------------------------
 
 The first ``cosim`` carried the four pump stages and took 226 s of CPU per run at tt,
-against a budget of 1 min. The rail also sagged to 0.45 V through its 500 ohm because
-the stages pumped into V_OUT. Fix: the stages are replaced by their load on each clock
-phase (four 4 pF flying capacitors and their 200 fF bottom-plate parasitics), which is
-what the ring, the mux and the clock generator see. The bench is still over budget (see
-the run times below): about 600 time points per ring period are spent after each clock
-edge while the clock generator's output settles, with reltol = 1e-4. A try at reltol =
-1e-3 stopped with "timestep too small" on the rail at the window's closing edge, so the
-tolerance stays.
+and the first cut then replaced the stages by two ideal 16.8 pF capacitors, which never
+draw the pump's charge at the edges. The stages are back in the bench. Fed as the first
+cut fed it, from a 0.55 V source straight onto the rail with each AC pin on 500 ohm to
+VSS, the rail sat at 0.44 V at fast_hot and 0.48 V at tt (signoff sim at the three
+corners). Cause: with the AC pins held low the bridge's pMOS conduct from the forced
+rail into the two 500 ohm resistors, 100 to 200 uA, which no tester connection makes.
+Fix: the rail has no pin, so the bench supplies a fixed 0.53 V level across AC1 and AC2
+behind 500 ohm and the bridge rectifies it. The rail then sits at 0.503 V at tt,
+0.512 V at slow_cold and 0.485 V at fast_hot, held by the own row ``cosim_rail``
+(0.47 to 0.53 V). One cosim run with the stages took 146 s at tt.
+
+Cosim: the transient ran twice
+------------------------------
+
+The first deck with a top-level ``.meas`` for rail_mean_v ran its transient twice,
+once from the ``.control`` block and once more after it, and the second run stopped
+d_cosim ("This VVP simulation has already run and can not be reused"), so the run
+printed no count. Fix: the mean is measured inside the ``.control`` block after
+``run``.
 
 Cosim: too few edges at slow_cold
 ---------------------------------
@@ -112,6 +201,44 @@ Cosim: too few edges at slow_cold
 With a 45 us window the ring gave 39 reference edges at slow_cold (signoff sim), under
 the 50 that the bench needs before it prints count_err. Fix: the window is 65 us, which
 gave 57 edges at slow_cold in the full run.
+
+Clock driver: the gap conducts back
+-----------------------------------
+
+In the first cut each NOR of the non-overlap latch took the far clock phase (CLK or
+CLKB), so the gap spanned the NOR and the whole four-stage taper, about 9 ns at tt. In
+the gap both plates of every stage sit low, and both pMOS conduct from V_OUT: about
+40 uA for the length of the gap, 9 % of the delivered charge. A first repair took the
+far phase two taper stages earlier (Y12 and Y22), which left a gap of 5.5 ns and still
+18.6 % with the shorter stage switches then tried (signoff sim, halfcycle at tt). Fix:
+each NOR takes the other NOR's output, so the gap is one NOR's delay plus the
+difference of the two tapers, which are drawn as mirror images. On the extracted
+driver the gap is 2.65 ns at tt, 6.66 ns at slow_cold and 1.33 ns at fast_hot (the
+clock driver's own configuration), and the share of charge returned at tt is 3.7 %
+(signoff sim, schematic).
+
+C_RAIL and the kit's MIM rule
+-----------------------------
+
+C_RAIL was four cap_cmim of 130 x 130 um, over the 5,625 um² that the kit's deck allows
+per MIM device (MIM.g), so the rectifier could not be drawn. Fix: twelve devices of
+75 x 75 um, 101.4 pF in all against 101.5 pF before (area 1.5 fF/um² and edge
+0.04 fF/um from the kit's model).
+
+Crossings of the ranges
+-----------------------
+
+``make crossings`` runs each block's shortest bench once at the crossings of the
+specification's ranges (``bench/crossings/corners.toml``): ss at 0 C with 0.55 V and
+VDD_T 1.08 V (ss_cold_lowt); ff at 70 C with 0.55 V (ff_hot_low); ss at 0 C and
+0.55 V with bcs passives (ss_bcs); ff at 70 C and 0.7 V with wcs passives (ff_wcs);
+and sf and fs at 27 C and 0.6 V for the stage and the clock driver. Every row is
+judged at every crossing, so rows that the specification sets at one corner alone
+(leak at fast_hot, rail_peak at slow_cold) show here at the others too. The table
+below is written by the script from that run, failures included.
+
+.. crossings table, written by bench/crossings.tcl
+.. end of the crossings table
 
 Run times
 ---------

@@ -4,7 +4,10 @@ Design review
 Findings 1 to 13 are those of the document "Design review of the architecture", which
 read the Kahtra architecture against the Kahtra specification before design work.
 Finding 14 is case 1 of a second review of the plan, which read the plan and simulated
-nothing; the fix here was simulated. Each finding gives the failing case, its severity,
+nothing; the fix here was simulated. Findings 15 to 21 are those of the review of the
+first cut in the same document, which read the first cut's netlists, benches and
+``halfcycle`` waveforms at tt, and findings 22 to 26 those of its review of the updated
+plan, which simulated nothing. Each finding gives the failing case, its severity,
 the fix taken into the design, and the test or run in this project that covers it.
 Where the covering part is not built yet, the row says so, and the part stands in
 ``signoff/pending``.
@@ -23,14 +26,11 @@ Where the covering part is not built yet, the row says so, and the part stands i
        symmetric latch point of every stage and reads 10 to 20 times the real
        latched leakage.
      - False fail of ``leak``, or switches made too weak for slow_cold
-     - ``.nodeset`` starts every stage latched, in each polarity, and the larger
-       current is printed. Nothing is printed if a stage ends within 0.1 V of
-       balance.
+     - ``.ic`` starts every stage latched, in each polarity, a 10 ms transient
+       settles the chain, and the larger current is printed (finding 23).
      - ``leak`` bench, and ``tests/test_leak.tcl``, which runs the bench with its
-       ``.nodeset`` lines taken out (configuration ``tests/cases/leak_no_nodeset.toml``)
-       at fast_hot and requires both operating points solved and no ileak_na printed.
-       A stage is counted as balanced when it holds more than 0.1 V with its plates
-       within 0.1 V (design notes: the balance rule)
+       ``.ic`` lines taken out (configuration ``tests/cases/leak_no_ic.toml``) at
+       fast_hot and requires both polarities run and no ileak_na printed
    * - 2
      - The chain does not leak like eight switches in series. A latched stage holds
        about 0.25 V, so the chain leaks like its least leaky stage.
@@ -53,7 +53,7 @@ Where the covering part is not built yet, the row says so, and the part stands i
      - The reference is the rising edges of OSC at half the rail, and nothing is
        printed below 50 edges.
      - ``cosim`` at every corner; ``[[fault]]``
-       ``tests/faults/level_shifter_input_cut.patch`` with fails = spec:cosim_count;
+       ``tests/faults/level_shifter_input_cut.patch`` with fails = spec:cosim_count_slow;
        ``tests/test_count_edges.tcl`` for the reference count
    * - 5
      - The level shifter's worst case (ss, 0 C, VDD_T 1.32 V) ran at no corner.
@@ -116,5 +116,88 @@ Where the covering part is not built yet, the row says so, and the part stands i
        ring's 0.9 to 3 MHz, and ``bench/count_edges.tcl`` prints count_err only if CK,
        CLK and CLKB each rise as often as TCLK in that phase, within one edge.
      - ``cosim`` at every corner (VDD_T 1.08 to 1.32 V); ``[[fault]]``
-       ``tests/faults/tclk_input_tied_vss.patch`` with fails = spec:cosim_count;
+       ``tests/faults/tclk_input_tied_vss.patch`` with fails = spec:cosim_count_slow;
        ``tests/test_count_edges.tcl`` cases with CK, CLK or CLKB dead or on the ring
+   * - 15
+     - ``leak`` at fast_hot was 19.29 nA against 20 nA from one operating point, with
+       no mismatch sample. The latched top stage holds 0.67 V across two devices at
+       Vgs = 0.
+     - Blocks ``leak``
+     - The stage's switches are narrowed to nMOS 3.5 um and pMOS 8 um at L = 0.5 um,
+       after the attempts recorded in the design notes (shorter, stacked and narrower
+       devices). Own row ``leak_samples`` holds the limit in 10 fixed-seed samples.
+     - ``leak`` at fast_hot and ``leak_samples`` in the full run (on the extracted
+       stage); ``halfcycle`` at tt and slow_cold for the cost in output current
+   * - 16
+     - C_RAIL was four MIM devices of 130 x 130 um, over the kit's 5,625 um² per device
+       (MIM.g).
+     - Blocks drawing the rectifier
+     - Twelve devices of 75 x 75 um, 101 pF in all.
+     - ``halfcycle`` in the full run (rail_dip_v, ``rail_peak`` samples); drc waits for
+       the drawn rectifier (``signoff/pending``)
+   * - 17
+     - cosim loaded CLK and CLKB with ideal 16.8 pF capacitors in place of the pump.
+     - The test-phase check could pass a driver too weak for the pump
+     - The four ``kahtra_cp_stage`` instances into a 1.0 V output. The rail is fed by
+       a fixed 0.53 V level across AC1 and AC2 through the bridge, as a tester must,
+       because the rail has no pin, and the bench prints rail_mean_v.
+     - ``cosim`` at every corner, own rows ``cosim_rail`` (0.47 to 0.53 V) and
+       ``cosim_count_slow``, and the two cosim faults
+   * - 18
+     - The non-overlap gap conducts back: 9 % of the delivered charge flowed back from
+       V_OUT in the first cut.
+     - Costs output current and efficiency
+     - Each NOR of the non-overlap latch takes the other NOR's output in place of the
+       far clock phase, so the gap is the NOR's delay and no longer spans the taper:
+       2.65 ns at tt, 1.33 ns at fast_hot and 6.66 ns at slow_cold on the extracted
+       driver.
+     - ``clk_gap`` in ``signoff/kahtra_clkgen.toml`` at every corner; ``halfcycle``
+   * - 19
+     - The clock driver spends about 2 uW of its own, twice its budget.
+     - Costs efficiency
+     - No row binds it; the model's I_Q and the datasheet's power table will record it.
+     - not built yet (model bench, datasheet)
+   * - 20
+     - The ring's duty cycle is about 60/40.
+     - Minor
+     - None required; the datasheet will record the duty at each corner.
+     - not built yet (datasheet)
+   * - 21
+     - The leaf schematics are rows of devices joined by labels.
+     - Minor
+     - To be redrawn with the netlist unchanged.
+     - not built yet (netgen comparison in the design notes)
+   * - 22
+     - Once drawn, ``leak`` simulates the extracted stage, which the schematic-only
+       pMOS-bulk patch never touched.
+     - Blocks the faults check
+     - ``tests/faults/pmos_bulk_vss.patch`` also ties the n-well tap to VSS in
+       ``layout/kahtra_cp_stage.tcl``, and its build remakes the layout.
+     - ``[[fault]]`` pmos_bulk_vss with fails = spec:leak, on the drawn stage
+   * - 23
+     - ``leak`` depended on where Newton's method landed, and the absolute balance
+       rule fired on a stage latched at 0.10 to 0.11 V.
+     - Can block ``leak`` and its samples
+     - ``.ic`` and a 10 ms transient, a relative balance rule (plates closer than half
+       of what the stage holds), no figure unless the current has settled to 1 % over
+       the last 1 ms, and a netlist test on the plate names.
+     - ``leak``, ``leak_samples``, ``tests/test_leak.tcl``, ``stage_plates_a_b`` and
+       ``renamed_plate_found`` in ``tests/test_netlist_rules.tcl``
+   * - 24
+     - CI time grows past the 30-minute aim with cosim on the real stages, the model
+       and the drawn blocks, and the faults rerun the longest bench at every corner.
+     - Costs margin
+     - The two cosim faults target ``cosim_count_slow`` (slow_cold alone); cosim's
+       rail is set by one fixed level with no second pass.
+     - the CI log's times in the design notes
+   * - 25
+     - The model's k was defined as R_OUT itself.
+     - Fails the model rows as written
+     - k = R_OUT·f·C, with the rail read as its mean over whole clock periods.
+     - not built yet (model bench)
+   * - 26
+     - Nothing failed if the gap's repair was left undone.
+     - Minor
+     - ``halfcycle`` prints reverse_share_pct, held by the own row ``reverse_share``
+       at tt (at most 5 %).
+     - ``reverse_share`` in the full run

@@ -217,11 +217,3 @@ C {lab_pin.sym} 280 1040 0 0 {name=l101 lab=Y23}
 C {lab_pin.sym} 320 1070 0 1 {name=l102 lab=VSS}
 C {lab_pin.sym} 320 1040 0 1 {name=l103 lab=VSS}
 T {plate driver: 17 pF within 5 percent of the period} 360 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 1040 0 0 {name=C1 model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 600 1010 0 0 {name=l104 lab=CLK}
-C {lab_pin.sym} 600 1070 0 0 {name=l105 lab=VSS}
-T {plate bus wiring} 660 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 1040 0 0 {name=C2 model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 900 1010 0 0 {name=l106 lab=CLKB}
-C {lab_pin.sym} 900 1070 0 0 {name=l107 lab=VSS}
-T {plate bus wiring} 960 1080 0 0 0.2 0.2 {}
