@@ -41,7 +41,8 @@ proc parse {text benches} {
     return $found
 }
 
-# an rst list-table of every figure and every row verdict; a bench with no line fails
+# an rst list-table of the figures that carry a unit in their name (the others are
+# a bench's working measures) and of every row verdict; a bench with no line shows
 proc table {found expected} {
     set lines [list ".. list-table::" "   :header-rows: 1" "" "   * - Bench or row" "     - Corner" "     - Printed"]
     foreach {bench corner} $expected {
@@ -52,7 +53,9 @@ proc table {found expected} {
             set hit 1
             set text {}
             foreach {figure value} $data {
-                lappend text "$figure $value"
+                if {[regexp {_(ua|uw|na|ns|v|pct)$|^count} $figure]} {
+                    lappend text "$figure $value"
+                }
             }
             lappend lines "   * - $bench" "     - $where" "     - [join $text {, }]"
         }

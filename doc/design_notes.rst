@@ -238,7 +238,161 @@ judged at every crossing, so rows that the specification sets at one corner alon
 below is written by the script from that run, failures included.
 
 .. crossings table, written by bench/crossings.tcl
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench or row
+     - Corner
+     - Printed
+   * - halfcycle
+     - ss_cold_lowt
+     - rail_peak_v 0.54596, rail_dip_v 0.035363, iout_ua 0.54178, iout_prev_ua 0.5617, pin_uw 2.1827, eff_pct 24.821, reverse_share_pct 5.2895
+   * - halfcycle
+     - ss_cold_lowt vout=1.5
+     - rail_peak_v 0.54672, rail_dip_v 0.029204, iout_ua 0.39776, iout_prev_ua 0.41387, pin_uw 1.875, eff_pct 31.821, reverse_share_pct 16.256
+   * - halfcycle
+     - ff_hot_low
+     - rail_peak_v 0.53123, rail_dip_v 0.057077, iout_ua 2.2051, iout_prev_ua 2.1816, pin_uw 8.5767, eff_pct 25.711, reverse_share_pct 6.1303
+   * - halfcycle
+     - ff_hot_low vout=1.5
+     - rail_peak_v 0.53287, rail_dip_v 0.05138, iout_ua 1.6443, iout_prev_ua 1.6045, pin_uw 7.5553, eff_pct 32.646, reverse_share_pct 16.687
+   * - halfcycle
+     - ss_bcs
+     - rail_peak_v 0.54371, rail_dip_v 0.035661, iout_ua 0.59148, iout_prev_ua 0.60311, pin_uw 2.5772, eff_pct 22.95, reverse_share_pct 5.8574
+   * - halfcycle
+     - ss_bcs vout=1.5
+     - rail_peak_v 0.5444, rail_dip_v 0.034582, iout_ua 0.43259, iout_prev_ua 0.44388, pin_uw 2.238, eff_pct 28.995, reverse_share_pct 18.283
+   * - halfcycle
+     - ff_wcs
+     - rail_peak_v 0.6852, rail_dip_v 0.092607, iout_ua 3.7847, iout_prev_ua 3.7661, pin_uw 16.265, eff_pct 23.269, reverse_share_pct 4.2915
+   * - halfcycle
+     - ff_wcs vout=1.5
+     - rail_peak_v 0.6858, rail_dip_v 0.087223, iout_ua 3.2298, iout_prev_ua 3.1748, pin_uw 15.084, eff_pct 32.119, reverse_share_pct 10.798
+   * - osc_start
+     - ss_cold_lowt
+     - vfull_v 0.27
+   * - osc_start
+     - ff_hot_low
+     - vfull_v 0.15
+   * - osc_start
+     - ss_bcs
+     - vfull_v 0.27
+   * - osc_start
+     - ff_wcs
+     - vfull_v 0.15
+   * - cosim
+     - ss_cold_lowt
+     - rail_mean_v 0.51358, counter_count 64, count_err 1
+   * - cosim
+     - ff_hot_low
+     - rail_mean_v 0.48753, counter_count 179, count_err 0
+   * - cosim
+     - ss_bcs
+     - rail_mean_v 0.50991, counter_count 94, count_err 0
+   * - cosim
+     - ff_wcs
+     - rail_mean_v 0.49368, counter_count 127, count_err 0
+   * - leak
+     - ss_cold_lowt
+     - ileak_na 0.0016218
+   * - leak
+     - ff_hot_low
+     - ileak_na 7.5093
+   * - leak
+     - ss_bcs
+     - ileak_na 0.0016264
+   * - leak
+     - ff_wcs
+     - ileak_na 7.5091
+   * - stage_leak
+     - ss_cold_lowt
+     - stage_ileak_na 0.022474
+   * - stage_leak
+     - ff_hot_low
+     - stage_ileak_na 7.0524
+   * - stage_leak
+     - ss_bcs
+     - stage_ileak_na 0.022475
+   * - stage_leak
+     - ff_wcs
+     - stage_ileak_na 7.0524
+   * - stage_leak
+     - sf
+     - stage_ileak_na 0.21086
+   * - stage_leak
+     - fs
+     - stage_ileak_na 0.49057
+   * - clkgen_gap
+     - ss_cold_lowt
+     - gap_clk_ns 6.5, gap_clkb_ns 6.53, gap_ns 6.5
+   * - clkgen_gap
+     - ff_hot_low
+     - gap_clk_ns 2.28, gap_clkb_ns 2.69, gap_ns 2.28
+   * - clkgen_gap
+     - ss_bcs
+     - gap_clk_ns 6.56, gap_clkb_ns 6.59, gap_ns 6.56
+   * - clkgen_gap
+     - ff_wcs
+     - gap_clk_ns 1.3, gap_clkb_ns 1.89, gap_ns 1.3
+   * - clkgen_gap
+     - sf
+     - gap_clk_ns 2.49, gap_clkb_ns 2.77, gap_ns 2.49
+   * - clkgen_gap
+     - fs
+     - gap_clk_ns 2.78, gap_clkb_ns 3.07, gap_ns 2.78
+   * - row iout_typ
+     - 
+     - missed on the schematic: 0.541782 uA (at least 1) at ss_cold_lowt; 4 values from 0.54178 to 3.7847, 2 outside
+   * - row iout
+     - 
+     - met on the schematic: 0.541782 uA (at least 0.2) at ss_cold_lowt; 4 values from 0.54178 to 3.7847
+   * - row osc_startup
+     - 
+     - met on the schematic: 0.27 V (at most 0.3) at ss_cold_lowt; 4 values from 0.15 to 0.27
+   * - row pin
+     - 
+     - missed on the schematic: 16.2651 uW (at most 10) at ff_wcs; 4 values from 2.1827 to 16.265, 1 outside
+   * - row leak
+     - 
+     - met on the schematic: 7.50929 nA (at most 20) at ff_hot_low; 4 values from 0.0016218 to 7.5093
+   * - row cosim_count
+     - 
+     - met on the schematic: 1 counts (at most 1) at ss_cold_lowt; 4 values from 0 to 1
+   * - row efficiency
+     - 
+     - met on the schematic: 22.9502 % (at least 15) at ss_bcs; 4 values from 22.95 to 25.711
+   * - row iout_1v5
+     - 
+     - missed on the schematic: 0.397756 uA (at least 1) at ss_cold_lowt vout=1.5; 4 values from 0.39776 to 3.2298, 2 outside
+   * - row reverse_share
+     - 
+     - missed on the schematic: 6.13032 % (at most 5) at ff_hot_low; 4 values from 4.2915 to 6.1303, 3 outside
+   * - row cosim_rail
+     - 
+     - met on the schematic: 0.5135804 V (at least 0.47, at most 0.53) at ss_cold_lowt; 4 values from 0.48753 to 0.51358
+   * - row cosim_count_slow
+     - 
+     - met on the schematic: 1 counts (at most 1) at ss_cold_lowt; 4 values from 0 to 1
+   * - row stage_leak
+     - 
+     - met: 7.05237 nA (at most 10) at ff_hot_low; 6 values from 0.022474 to 7.0524
+   * - row clk_gap
+     - 
+     - met: 1.3 ns (at least 0) at ff_wcs; 6 values from 1.3 to 6.56
+
 .. end of the crossings table
+
+The table comes from one ``make crossings`` run of this tree on 2026-12-22 (14 min wall,
+78 CPU-minutes on 8 cores), with ``kahtra_cp_stage`` and ``kahtra_clkgen`` extracted and
+the other blocks on their schematics. Every row that the specification sets at every
+corner (iout, osc_startup, leak, cosim_count, and the own rows cosim_rail, stage_leak
+and clk_gap) is met at every crossing, so no block was mended and no crossing is kept
+as a row. The rows that hold at tt alone are judged at the crossings too and read as
+missed there: iout_typ and iout_1v5 at the ss crossings, pin at ff_wcs (16.3 uW at
+0.7 V amplitude), and reverse_share at three crossings (up to 6.1 % at ff_hot_low).
+The tightest figures are cosim's count error of 1 at ss_cold_lowt, at its limit, and the
+clock gap of 1.30 ns at ff_wcs.
 
 Run times
 ---------

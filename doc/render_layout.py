@@ -14,4 +14,8 @@ if os.path.exists(properties):
     view.load_layer_props(properties)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 800, 600)
+
+# image shaped like the cell, so a long driver is not lost in white
+box = view.cellview(0).cell.dbbox()
+height = max(160, min(600, round(800 * box.height() / box.width()) + 40))
+view.save_image(png, 800, height)

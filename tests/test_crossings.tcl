@@ -22,6 +22,7 @@ check unmeasured_row_kept [string match "*not measured*" [lindex $rows 2 3]] "th
 # a bench that printed no figures is written as such, never dropped
 set table [table $found {halfcycle ss_bcs cosim ss_bcs}]
 check silent_bench_listed [string match "*- cosim\n     - ss_bcs\n     - no figures printed*" $table] $table
+check working_measure_left_out [expr {![string match "*iout_avg*" $table] && [string match "*iout_ua 0.40579, rail_peak_v 0.54602*" $table]}] $table
 check both_halfcycle_runs [expr {[regexp -all {\- halfcycle\n} $table] == 2}] $table
 
 check garbled_fails [catch {parse "halfcycle tt: iout_ua=1.2, junk here" {halfcycle}}] "a garbled figure was read"
