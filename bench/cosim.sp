@@ -24,7 +24,9 @@ vout VOUT 0 1.0
 * 500 khz TCLK, unlike the ring's 0.9 to 3 mhz, that CK, CLK and CLKB must follow
 vtester t 0 {vdd_t}
 rtester t VDD_T 100
-vrst rst0 0 pwl 0 0 11u 0 11.01u {vdd_t}
+* the counter leaves reset two OSC_T edges after rst_n rises, and a window that
+* opens before that loses its first edge, so reset is released 6 us ahead of it
+vrst rst0 0 pwl 0 0 6u 0 6.01u {vdd_t}
 rrst rst0 RST_N 1k
 vwin win0 0 pwl 0 0 12.013u 0 12.023u {vdd_t} 77.013u {vdd_t} 77.023u 0
 rwin win0 WIN 1k

@@ -397,12 +397,13 @@ clock gap of 1.30 ns at ff_wcs.
 Run times
 ---------
 
-Wall time of each run in the full run ``signoff run signoff/kahtra.toml`` of 2026-12-22
-on this machine (8 cores, up to 8 runs at once), read from the run folders' file times
-(deck written to log or post script done); the CI log gives the check totals only (spec
-562 s, faults 303 s, 866 s in all, 4126 CPU-seconds). With 8 runs sharing the cores a
-run's wall time is near its CPU time. The budget is the architecture's CPU budget per
-run.
+Wall time of each run in the CI run ``.ci/run`` of 2026-12-22 on a fresh clone (8 cores,
+up to 8 runs at once, so a run's wall time is near its CPU time), read from the run
+folders' file times (deck written to log or post script done). That CI run took 28 min
+54 s wall and 133 CPU-minutes, of which the three configurations' sign-off runs took
+about 27 minutes; it ended in SIGNOFF FAIL on cosim_count at tt, which the next section
+mends. The budget is the architecture's CPU time per run, restated here from the
+measured times.
 
 .. list-table::
    :header-rows: 1
@@ -414,25 +415,48 @@ run.
      - Status
    * - halfcycle
      - 14 (3 corners, vout 1.5 at tt, 10 samples at slow_cold)
-     - 29 s slow_cold, 47 s tt, 92 s fast_hot; mean 36 s
-     - 3 min
-     - within
+     - 55 to 60 s slow_cold, 96 s tt, 174 s fast_hot
+     - 29 s slow_cold, 47 s tt, 92 s fast_hot in the first cut
+     - over: about twice the first cut, with the extracted stages and clock driver
+       and eight runs sharing the cores
    * - osc_start (a search of seven runs)
      - 23 (3 corners, 20 samples at slow_cold)
-     - 88 s slow_cold, 126 s tt, 277 s fast_hot; mean 100 s
-     - 1 min
-     - over: the ring is loaded by the clock generator and the four stages, as the
-       bench table asks, and every level runs 100 us
+     - 175 to 209 s slow_cold, 537 s fast_hot
+     - 88 to 277 s in the first cut
+     - over: the ring carries the extracted clock driver and stages, and every level
+       runs 100 us; this bench is 61 % of the run's CPU time
    * - leak
-     - 1, and 1 under the n-well fault
-     - 1 s
+     - 11 (fast_hot and 10 samples), and 1 under the n-well fault
+     - 2 to 5 s
      - 10 s
-     - within
+     - within, with the 10 ms settling transient
    * - cosim
-     - 3, and 6 under the two cosim faults
-     - 110 s slow_cold, 161 s tt, 247 s fast_hot
-     - 1 min
-     - over: see "Cosim: run time and the pump load"
+     - 3, and 2 under the two cosim faults (slow_cold alone)
+     - 284 s slow_cold, 434 s tt, 707 s fast_hot
+     - 110 to 247 s in the first cut, about 1.4 times that with the real stages
+     - over: the four real stages cost about twice the first cut
+   * - stage_leak (``signoff/kahtra_cp_stage.toml``)
+     - 3, and the LVS fault
+     - under 1 s
+     - none set
+     - whole configuration 7 s
+   * - clkgen_gap (``signoff/kahtra_clkgen.toml``)
+     - 3
+     - about 45 s
+     - none set
+     - whole configuration 50 s
+
+Cosim: the window opened before the counter left reset
+------------------------------------------------------
+
+On the extracted clock driver, ``cosim`` at tt read 105 counts against 107 reference
+edges (count_err = 2, the CI run above). Cause: the bench released rst_n 1.0 us before
+opening the window, and the counter leaves reset through a two-flop synchroniser clocked
+by OSC_T, so at 1.6 MHz the first edge inside the window reached the window synchroniser
+while it was still held in reset. The second count is the usual end of window: the last
+OSC edge came 7 ns before the window closed and reached the counter after it. Fix: the
+bench releases rst_n 6 us before the window, more than three OSC_T periods at every
+corner. The counter's user must do the same; the datasheet will state it.
 
 Cosim: no margin at slow_cold
 -----------------------------

@@ -50,33 +50,45 @@ VSS (spec:cosim_count, through the bench's test phase).
 
 | Cell | Ports | Function |
 |---|---|---|
-| `kahtra_fbr` | AC1 AC2 RAIL VSS | Cross-coupled CMOS full bridge and the 101 pF MIM rail reservoir |
+| `kahtra_fbr` | AC1 AC2 RAIL VSS | Cross-coupled CMOS full bridge and the 101 pF rail reservoir C_RAIL (twelve 75 x 75 um MIM devices) |
 | `kahtra_rosc` | RAIL OSC VSS | Five-stage current-starved ring, starving current set by an rhigh resistor from RAIL |
 | `kahtra_tmux` | RAIL OSC TEST_EN TCLK VDD_T CK OSC_T VSS | Clock mux on the rail (TEST_EN high selects TCLK) and level shifter from OSC to OSC_T |
-| `kahtra_clkgen` | RAIL CK CLK CLKB VSS | Non-overlapping two-phase clock and tapered plate drivers |
-| `kahtra_cp_stage` | IN OUT CLK CLKB VSS | Cross-coupled CMOS pump stage with two 4 pF MIM flying capacitors, pMOS well on OUT |
+| `kahtra_clkgen` | RAIL CK CLK CLKB VSS | Non-overlapping two-phase clock (NOR latch, each NOR fed by the other) and tapered plate drivers, drawn in Magic |
+| `kahtra_cp_stage` | IN OUT CLK CLKB VSS | Cross-coupled CMOS pump stage (nMOS 3.5 um, pMOS 8 um, L = 0.5 um) with two 4 pF MIM flying capacitors, pMOS well on OUT, drawn in Magic |
 | `kahtra_core` | AC1 AC2 VOUT VSS VDD_T TEST_EN TCLK OSC_T | The five blocks wired, four stages in a chain (`spice/kahtra_core.spice`) |
 | `kahtra_counter` | clk rst_n win count[15:0] | Self-test counter of oscillator cycles in a tester window (`rtl/kahtra_counter.sv`) |
 
 Leaf cells are xschem schematics under `xschem/`, netlisted into `build/` by `make`.
-Benches are plain ngspice decks under `bench/`.
+`kahtra_cp_stage` and `kahtra_clkgen` are drawn by the Magic scripts under `layout/`
+with the kit's device generators, and every whole-circuit bench simulates their
+extracted netlists (capacitance only). Benches are plain ngspice decks under `bench/`.
+
+| Layout | Size |
+|---|---|
+| ![kahtra_cp_stage](doc/kahtra_cp_stage.png) | `kahtra_cp_stage`, 8411 um² |
+| ![kahtra_clkgen](doc/kahtra_clkgen.png) | `kahtra_clkgen`, 4444 um² |
+
+The pictures are drawn from the built GDS by `make plots` (`doc/render_layout.py`).
 
 ## Running
 
 Sign-off needs the command `signoff`, which is installed on the project's machines
-together with ngspice, xschem, Icarus Verilog and the IHP SG13G2 kit under
-`$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends
-in SIGNOFF OPEN has every failing item listed in `signoff/pending`.
+together with ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog and the IHP SG13G2
+kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. A run
+that ends in SIGNOFF OPEN has every failing item listed in `signoff/pending`.
 
-On a fresh machine, the first command installs what the project uses, netlists the
-schematics and runs the whole circuit (`halfcycle`) at the typical corner, printing its
-figures; the second runs every test and the whole sign-off over all corners, and prints
-`signoff/pending`:
+On a fresh machine, the first command checks the tools and the kit, netlists the
+schematics, draws the two layouts and runs the whole circuit (`halfcycle`) at the
+typical corner, printing its figures; the second runs every test and the whole sign-off
+over all corners, and prints `signoff/pending`:
 
     .ci/setup && make sim
     .ci/run
 
 `make sim BENCH=leak CORNER=fast_hot` runs one other bench at one corner. `.ci/run`
-calls `make test`, which netlists, runs the tests of the project's own measurement code
-(`tests/`), runs `signoff run signoff/kahtra.toml` and prints the pending list. The full
-run takes about 15 minutes on 8 cores (70 CPU-minutes).
+calls `make test`, which netlists, draws the layouts, runs the tests of the project's own
+measurement code (`tests/`), runs `signoff run` on `signoff/kahtra_cp_stage.toml`,
+`signoff/kahtra_clkgen.toml` and `signoff/kahtra.toml` in turn, and prints the pending
+list. `make crossings` runs each block's shortest bench at the crossings of the
+specification's ranges and writes its table into `doc/design_notes.rst` (about 15
+minutes on 8 cores, outside CI).
