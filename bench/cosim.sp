@@ -20,7 +20,7 @@ xstage4 P3 VOUT CLK CLKB 0 kahtra_cp_stage
 vout VOUT 0 1.0
 
 * tester supply, reset and a 65 us count window: 50 edges need 0.77 mhz, and the
-* ring runs at 0.87 mhz at slow_cold. Then a test phase with TEST_EN high and a
+* ring gives 64 or 65 edges at slow_cold. Then a test phase with TEST_EN high and a
 * 500 khz TCLK, unlike the ring's 0.9 to 3 mhz, that CK, CLK and CLKB must follow
 vtester t 0 {vdd_t}
 rtester t VDD_T 100
@@ -57,7 +57,7 @@ aout [c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15] [b0 b1 b2 b3 b4 b5 
 run
 
 * the rail's mean over the count window; the source level is fixed, so the
-* rail sits below it by the pump's draw through 500 ohm
+* rail sits below it by the bridge's drop and the draw through 500 ohm
 meas tran rail_mean_v avg v(RAIL) from=12.02u to=77.02u
 
 let count = v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3) + 16*v(b4) + 32*v(b5) + 64*v(b6) + 128*v(b7)

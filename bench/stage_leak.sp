@@ -10,7 +10,8 @@ rclkb CLKB 0 1k
 
 xstage IN OUT CLK CLKB 0 kahtra_cp_stage
 
-* latched start, pol swaps the plates; no uic, so the operating point holds them
+* latched start, pol swaps the plates; without uic the transient starts from an
+* operating point solved with the plates held there
 .ic v(xstage.A)={pol*vout + (1-pol)*vin} v(xstage.B)={(1-pol)*vout + pol*vin}
 
 .save i(vout) v(IN) v(OUT) v(xstage.A) v(xstage.B)

@@ -114,13 +114,13 @@ fast_hot; halfcycle at tt and slow_cold with the clock driver of the next sectio
    * - 8 um, L = 0.13 um; 16 um, L = 0.5 um
      - 5.4
      - 1.25
-     -
+     - not run
      - 16.8 %
    * - two 16 um nMOS in series, L = 0.5 um; 16 um
      - 23.2
-     -
-     -
-     -
+     - not run
+     - not run
+     - not run
    * - 4 um; 8 um, L = 0.5 um
      - 9.7
      - 1.58
@@ -131,11 +131,16 @@ fast_hot; halfcycle at tt and slow_cold with the clock driver of the next sectio
      - 1.52
      - 0.54
      - 3.5 %
-   * - 3.5 um; 8 um, L = 0.5 um (kept, two fingers each)
+   * - 3.5 um; 8 um, L = 0.5 um (kept, two fingers each), schematic
      - 7.5
      - 1.52
-     - 
+     - not run
      - 3.7 %
+   * - the same, drawn and extracted (CI run)
+     - 7.51
+     - 1.52
+     - 0.54
+     - 4.3 %
 
 Short nMOS leak less at Vgs = 0 because of the reverse short-channel effect, but drive
 less still. A stacked nMOS leaks more, because the pair acts as one longer device with a
@@ -213,9 +218,9 @@ far phase two taper stages earlier (Y12 and Y22), which left a gap of 5.5 ns and
 18.6 % with the shorter stage switches then tried (signoff sim, halfcycle at tt). Fix:
 each NOR takes the other NOR's output, so the gap is one NOR's delay plus the
 difference of the two tapers, which are drawn as mirror images. On the extracted
-driver the gap is 2.65 ns at tt, 6.66 ns at slow_cold and 1.33 ns at fast_hot (the
-clock driver's own configuration), and the share of charge returned at tt is 3.7 %
-(signoff sim, schematic).
+driver with four extracted stages the gap is 2.60 ns at tt, 6.50 ns at slow_cold and
+1.32 ns at fast_hot (``signoff/kahtra_clkgen.toml`` in the CI run), and the share of
+charge returned at tt is 4.3 % with both blocks extracted (CI run).
 
 C_RAIL and the kit's MIM rule
 -----------------------------
@@ -399,10 +404,14 @@ Run times
 
 Wall time of each run in the CI run ``.ci/run`` of 2026-12-22 on a fresh clone (8 cores,
 up to 8 runs at once, so a run's wall time is near its CPU time), read from the run
-folders' file times (deck written to log or post script done). That CI run took 28 min
-54 s wall and 133 CPU-minutes, of which the three configurations' sign-off runs took
-about 27 minutes; it ended in SIGNOFF FAIL on cosim_count at tt, which the next section
-mends. The budget is the architecture's CPU time per run, restated here from the
+folders' file times (deck written to log or post script done). The first such CI run
+took 28 min 54 s wall and 133 CPU-minutes and ended in SIGNOFF FAIL on cosim_count at
+tt, which the next section mends. The second, on the mended tree, took 27 min 39 s wall
+and 128 CPU-minutes, exited 0 and ended in SIGNOFF OPEN on the model, logic and flow
+rows alone; its per-run times are within 15 s of the first's (halfcycle 55 to 60 s at
+slow_cold, 90 s tt, 170 s fast_hot; osc_start 172 to 201 s at slow_cold, 550 s
+fast_hot; cosim 295 s slow_cold, 448 s tt, 691 s fast_hot). The table gives the first
+run's. The budget is the architecture's CPU time per run, restated here from the
 measured times.
 
 .. list-table::
@@ -458,12 +467,13 @@ OSC edge came 7 ns before the window closed and reached the counter after it. Fi
 bench releases rst_n 6 us before the window, more than three OSC_T periods at every
 corner. The counter's user must do the same; the datasheet will state it.
 
-Cosim: no margin at slow_cold
------------------------------
+Cosim: a count error of one
+---------------------------
 
-``cosim`` at slow_cold gives count_err = 1 (full run: 56 counts against 57 reference
-edges), at the limit of 1 count. The counter reads OSC_T, which lags OSC through the
-test mux and the level shifter, so an OSC edge close to either end of the window can
-reach the counter on the other side of it. At tt and
-fast_hot the error is 0. The ±1 is the nature of the measurement, not a fault of the
-counter; no fix.
+The counter reads OSC_T, which lags OSC through the test mux and the level shifter, so
+an OSC edge close to either end of the window can reach the counter on the other side of
+it. The first cut read count_err = 1 at slow_cold. With the reset released ahead of the
+window, ``cosim`` reads 106 counts against 107 reference edges at tt (the last OSC edge
+7 ns before the window closes) and 0 at slow_cold and fast_hot (signoff sim at the three
+corners). The error of one is the nature of the measurement and sits at the limit of one
+count; no fix.

@@ -149,8 +149,8 @@ Where the covering part is not built yet, the row says so, and the part stands i
      - Costs output current and efficiency
      - Each NOR of the non-overlap latch takes the other NOR's output in place of the
        far clock phase, so the gap is the NOR's delay and no longer spans the taper:
-       2.65 ns at tt, 1.33 ns at fast_hot and 6.66 ns at slow_cold on the extracted
-       driver.
+       2.60 ns at tt, 1.32 ns at fast_hot and 6.50 ns at slow_cold on the extracted
+       driver and stages (CI run).
      - ``clk_gap`` in ``signoff/kahtra_clkgen.toml`` at every corner; ``halfcycle``
    * - 19
      - The clock driver spends about 2 uW of its own, twice its budget.

@@ -20,31 +20,50 @@ input frequency, so the pump draws its charge straight from the rectified half-w
 
 ## Results
 
-Every figure below is from the schematic netlists of the five leaf cells (no block is
-drawn or extracted yet), made by the full run `signoff run signoff/kahtra.toml` of this
-tree on 2026-12-22 (verdict SIGNOFF OPEN: the model, logic and flow rows are not built
-yet and stand in `signoff/pending`). Rows the specification sets on the extracted layout
-are held to the schematic until the layout exists.
+Every figure below was made by the CI run `.ci/run` of this tree on a fresh clone on
+2026-12-22, which runs `signoff run` on the three configurations in `signoff/`. In the
+whole-circuit runs (`signoff/kahtra.toml`) `kahtra_cp_stage` and `kahtra_clkgen` are
+simulated from their extracted layouts (capacitance only), and `kahtra_fbr`,
+`kahtra_rosc` and `kahtra_tmux` from their schematics, as the run's notes say. The two
+drawn blocks' own rows are on their extracted netlists alone. The verdict of
+`signoff/kahtra.toml` is SIGNOFF OPEN, because the model, logic and flow rows are not
+built yet and stand in `signoff/pending`; the two block configurations end in SIGNOFF
+PASS.
 
 | Row | Limit | Corner | Figure | Bench | Status |
 |---|---|---|---|---|---|
-| iout_typ | at least 1.0 uA | tt | 1.70 uA | halfcycle | met |
-| iout | at least 0.2 uA | every corner | 0.62 uA at slow_cold (1.70 tt, 4.48 fast_hot) | halfcycle | met |
-| rail_peak | at least 0.40 V | slow_cold, 10 samples | 0.545 V worst (0.545 to 0.546) | halfcycle | met |
-| osc_start | at most 0.30 V | slow_cold, 20 samples | 0.27 V in every sample | osc_start | met |
+| iout_typ | at least 1.0 uA | tt | 1.52 uA | halfcycle | met |
+| iout | at least 0.2 uA | every corner | 0.54 uA at slow_cold (1.52 tt, 4.12 fast_hot) | halfcycle | met |
+| rail_peak | at least 0.40 V | slow_cold, 10 samples | 0.546 V worst (0.546 to 0.547) | halfcycle | met (schematic rectifier) |
+| osc_start | at most 0.30 V | slow_cold, 20 samples | 0.27 V in every sample | osc_start | met (schematic ring) |
 | osc_startup | at most 0.30 V | every corner | 0.27 V at slow_cold (0.17 tt, 0.15 fast_hot) | osc_start | met |
-| pin | at most 10 uW | tt | 6.85 uW | halfcycle | met |
-| leak | at most 20 nA | fast_hot | 19.29 nA | leak | met |
-| cosim_count | at most 1 count | every corner | 1 at slow_cold (0 tt, 0 fast_hot) | cosim | met |
-| efficiency (stretch) | at least 15 % | tt | 24.8 % | halfcycle | met |
-| iout_1v5 (stretch) | at least 1.0 uA | tt | 1.43 uA | halfcycle | met |
+| pin | at most 10 uW | tt | 6.00 uW | halfcycle | met |
+| leak | at most 20 nA | fast_hot | 7.51 nA | leak | met |
+| cosim_count | at most 1 count | every corner | 1 at tt (0 slow_cold, 0 fast_hot) | cosim | met |
+| efficiency (stretch) | at least 15 % | tt | 25.4 % | halfcycle | met |
+| iout_1v5 (stretch) | at least 1.0 uA | tt | 1.24 uA | halfcycle | met |
 | model_iout, model_agree | | | not built yet | model | pending |
 | logic_bench, logic_reset | | | not built yet | logic | pending |
 | flow_violations, flow_setup, flow_hold | | | not built yet | flow | pending |
 
-The same run catches the three planted faults: the stage pMOS bulk on VSS (spec:leak),
-the level shifter's input cut (spec:cosim_count) and the test mux's TCLK input tied to
-VSS (spec:cosim_count, through the bench's test phase).
+Own rows, beside the specification's:
+
+| Row | Limit | Corner | Figure | Bench | Status |
+|---|---|---|---|---|---|
+| leak_samples | at most 20 nA | fast_hot, 10 samples | 8.01 nA worst (7.41 to 8.01) | leak | met |
+| reverse_share | at most 5 % | tt | 4.27 % | halfcycle | met |
+| cosim_rail | 0.47 to 0.53 V | every corner | 0.488 to 0.514 V | cosim | met |
+| cosim_count_slow | at most 1 count | slow_cold | 0 | cosim | met |
+| stage_leak | at most 10 nA | every corner | 7.05 nA at fast_hot (0.27 tt, 0.022 slow_cold) | stage_leak, extracted stage alone | met |
+| clk_gap | above 0 ns | every corner | 1.32 ns at fast_hot (2.60 tt, 6.50 slow_cold) | clkgen_gap, extracted driver with four extracted stages | met |
+
+The leak at fast_hot, the plan's 10 nA target at the nominal sample, is met on the
+extracted stages. The drawn blocks are KLayout DRC clean and netgen LVS clean. The runs
+catch the four planted faults: the stage pMOS bulk on VSS in the schematic and the
+layout (spec:leak), the missing n-well tap contact (lvs of `kahtra_cp_stage`), and the
+level shifter's input cut and the test mux's TCLK input tied to VSS (spec:cosim_count_slow,
+through the bench's test phase). Each block's shortest bench was also run at the
+crossings of the specification's ranges; the table is in `doc/design_notes.rst`.
 
 ## Blocks
 
