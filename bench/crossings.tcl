@@ -101,24 +101,23 @@ if {[info script] eq $::argv0} {
             }
         }
     }
-    set output {}
+    set logs [lrange $argv 1 end]
     if {$mode eq "run"} {
+        file mkdir build/crossings
+        set logs {}
         foreach step $plan {
             lassign $step config names corners
             set log build/crossings/$config.log
-            file mkdir build/crossings
             catch {exec signoff sim bench/crossings/$config.toml {*}$names --corner [join $corners ,] \
                 --samples 0 -j 8 --out build/crossings/$config >& $log}
-            set channel [open $log]
-            append output [read $channel]
-            close $channel
+            lappend logs $log
         }
-    } else {
-        foreach log [lrange $argv 1 end] {
-            set channel [open $log]
-            append output [read $channel]
-            close $channel
-        }
+    }
+    set output {}
+    foreach log $logs {
+        set channel [open $log]
+        append output [read $channel]
+        close $channel
     }
     replace_table $notes [table [parse $output $benches] $expected]
     puts "crossings table written to doc/design_notes.rst"
