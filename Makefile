@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist layout sim test unit signoff crossings plots clean
+.PHONY: all netlist layout sim logic test unit signoff crossings plots clean
 
 all: netlist layout
 
@@ -35,6 +35,9 @@ build/layout/%.gds: layout/%.tcl
 
 sim: netlist layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+logic:
+	tclsh bench/logic.tcl
 
 unit:
 	tclsh tests/run.tcl
