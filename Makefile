@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist layout sim logic test unit signoff crossings plots clean
+.PHONY: all netlist layout sim logic flow test unit signoff crossings plots clean
 
 all: netlist layout
 
@@ -41,6 +41,10 @@ logic:
 
 unit:
 	tclsh tests/run.tcl
+
+# the counter through the stock OpenROAD flow, in build/flow
+flow:
+	tclsh flow/run.tcl
 
 # every configuration runs even when one fails, and any failure fails the target
 signoff: netlist layout

@@ -108,6 +108,7 @@ over all corners, and prints `signoff/pending`:
 calls `make test`, which netlists, draws the layouts, runs the tests of the project's own
 measurement code (`tests/`), runs `signoff run` on `signoff/kahtra_cp_stage.toml`,
 `signoff/kahtra_clkgen.toml` and `signoff/kahtra.toml` in turn, and prints the pending
-list. `make crossings` runs each block's shortest bench at the crossings of the
-specification's ranges and writes its table into `doc/design_notes.rst` (about 15
-minutes on 8 cores, outside CI).
+list. `make flow` runs the counter through the stock OpenROAD flow in `build/flow` and
+prints its violations and worst setup and hold slack. `make crossings` runs each
+block's shortest bench at the crossings of the specification's ranges and writes its
+table into `doc/design_notes.rst` (about 15 minutes on 8 cores, outside CI).
