@@ -4,178 +4,233 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 -400 0 0 {name=p0 lab=RAIL}
-C {opin.sym} -200 -360 0 0 {name=p1 lab=OSC}
-C {iopin.sym} -200 -320 0 0 {name=p2 lab=VSS}
-C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=R1 w=0.5u l=1400u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -30 0 0 {name=l0 lab=RAIL}
-C {lab_pin.sym} 0 30 0 0 {name=l1 lab=NB}
-T {2.8 kohm/um: about 75 nA at a 0.55 V rail, 1.7 MHz} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+N 60 -50 180 -50 {lab=RAIL}
+N 180 -50 180 130 {lab=RAIL}
+N 180 190 180 220 {lab=NB}
+N 180 220 180 250 {lab=NB}
+N 180 220 240 220 {lab=NB}
+N 240 220 240 280 {lab=NB}
+N 240 280 220 280 {lab=NB}
+N 180 280 180 310 {lab=VSS}
+N 180 310 180 360 {lab=VSS}
+N 180 360 60 360 {lab=VSS}
+N 240 280 240 400 {lab=NB}
+N 420 0 420 -30 {lab=RAIL}
+N 420 -30 420 -50 {lab=RAIL}
+N 420 160 480 160 {lab=VSS}
+N 420 280 420 310 {lab=VSS}
+N 420 310 420 330 {lab=VSS}
+N 380 0 380 80 {lab=N5}
+N 380 80 380 160 {lab=N5}
+N 420 30 420 80 {lab=N1}
+N 420 80 420 130 {lab=N1}
+N 420 80 640 80 {lab=N1}
+N 640 80 740 80 {lab=N1}
+N 740 80 860 80 {lab=N1}
+N 420 190 420 230 {lab=T1}
+N 420 230 420 250 {lab=T1}
+N 380 400 380 280 {lab=NB}
+N 240 400 320 400 {lab=NB}
+N 320 400 380 400 {lab=NB}
+N 900 0 900 -30 {lab=RAIL}
+N 900 -30 900 -50 {lab=RAIL}
+N 900 160 960 160 {lab=VSS}
+N 900 280 900 310 {lab=VSS}
+N 900 310 900 330 {lab=VSS}
+N 860 0 860 80 {lab=N1}
+N 860 80 860 160 {lab=N1}
+N 900 30 900 80 {lab=N2}
+N 900 80 900 130 {lab=N2}
+N 900 80 1120 80 {lab=N2}
+N 1120 80 1220 80 {lab=N2}
+N 1220 80 1340 80 {lab=N2}
+N 900 190 900 230 {lab=T2}
+N 900 230 900 250 {lab=T2}
+N 860 400 860 280 {lab=NB}
+N 380 400 860 400 {lab=NB}
+N 1380 0 1380 -30 {lab=RAIL}
+N 1380 -30 1380 -50 {lab=RAIL}
+N 1380 160 1440 160 {lab=VSS}
+N 1380 280 1380 310 {lab=VSS}
+N 1380 310 1380 330 {lab=VSS}
+N 1340 0 1340 80 {lab=N2}
+N 1340 80 1340 160 {lab=N2}
+N 1380 30 1380 80 {lab=N3}
+N 1380 80 1380 130 {lab=N3}
+N 1380 80 1600 80 {lab=N3}
+N 1600 80 1700 80 {lab=N3}
+N 1700 80 1820 80 {lab=N3}
+N 1380 190 1380 230 {lab=T3}
+N 1380 230 1380 250 {lab=T3}
+N 1340 400 1340 280 {lab=NB}
+N 860 400 1340 400 {lab=NB}
+N 1860 0 1860 -30 {lab=RAIL}
+N 1860 -30 1860 -50 {lab=RAIL}
+N 1860 160 1920 160 {lab=VSS}
+N 1860 280 1860 310 {lab=VSS}
+N 1860 310 1860 330 {lab=VSS}
+N 1820 0 1820 80 {lab=N3}
+N 1820 80 1820 160 {lab=N3}
+N 1860 30 1860 80 {lab=N4}
+N 1860 80 1860 130 {lab=N4}
+N 1860 80 2080 80 {lab=N4}
+N 2080 80 2180 80 {lab=N4}
+N 2180 80 2300 80 {lab=N4}
+N 1860 190 1860 230 {lab=T4}
+N 1860 230 1860 250 {lab=T4}
+N 1820 400 1820 280 {lab=NB}
+N 1340 400 1820 400 {lab=NB}
+N 2340 0 2340 -30 {lab=RAIL}
+N 2340 -30 2340 -50 {lab=RAIL}
+N 2340 160 2400 160 {lab=VSS}
+N 2340 280 2340 310 {lab=VSS}
+N 2340 310 2340 330 {lab=VSS}
+N 2300 0 2300 80 {lab=N4}
+N 2300 80 2300 160 {lab=N4}
+N 2340 30 2340 80 {lab=N5}
+N 2340 80 2340 130 {lab=N5}
+N 2340 80 2560 80 {lab=N5}
+N 2560 80 2660 80 {lab=N5}
+N 2660 80 2740 80 {lab=N5}
+N 2740 80 2780 80 {lab=N5}
+N 2340 190 2340 230 {lab=T5}
+N 2340 230 2340 250 {lab=T5}
+N 2300 400 2300 280 {lab=NB}
+N 1820 400 2300 400 {lab=NB}
+N 2740 80 2740 -140 {lab=N5}
+N 2740 -140 340 -140 {lab=N5}
+N 340 -140 340 80 {lab=N5}
+N 340 80 380 80 {lab=N5}
+N 2820 0 2820 -30 {lab=RAIL}
+N 2820 -30 2820 -50 {lab=RAIL}
+N 2820 160 2820 190 {lab=VSS}
+N 2820 190 2820 210 {lab=VSS}
+N 2780 0 2780 80 {lab=N5}
+N 2780 80 2780 160 {lab=N5}
+N 2820 30 2820 80 {lab=OSC}
+N 2820 80 2820 130 {lab=OSC}
+N 2820 80 3140 80 {lab=OSC}
+N 3140 80 3260 80 {lab=OSC}
+C {iopin.sym} 60 -50 0 1 {name=p0 lab=RAIL}
+C {opin.sym} 3260 80 0 0 {name=p1 lab=OSC}
+C {iopin.sym} 60 360 0 1 {name=p2 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 180 160 0 1 {name=R1 w=0.5u l=1400u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {2.8 kohm/um: about 75 nA at a 0.55 V rail, 1.7 MHz} -200 135 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 280 0 1 {name=M1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 320 -30 0 1 {name=l2 lab=NB}
-C {lab_pin.sym} 280 0 0 0 {name=l3 lab=NB}
-C {lab_pin.sym} 320 30 0 1 {name=l4 lab=VSS}
-C {lab_pin.sym} 320 0 0 1 {name=l5 lab=VSS}
-T {bias diode, long for low threshold, matches the tails} 360 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP1 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {bias diode, long for low threshold, matches the tails} -200 275 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MP1 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 620 -30 0 1 {name=l6 lab=RAIL}
-C {lab_pin.sym} 580 0 0 0 {name=l7 lab=N5}
-C {lab_pin.sym} 620 30 0 1 {name=l8 lab=N1}
-C {lab_pin.sym} 620 0 0 1 {name=l9 lab=RAIL}
-T {mid length for threshold at 0.25 V} 660 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MN1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {mid length for threshold at 0.25 V} 520 -5 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 160 0 0 {name=MN1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 920 -30 0 1 {name=l10 lab=N1}
-C {lab_pin.sym} 880 0 0 0 {name=l11 lab=N5}
-C {lab_pin.sym} 920 30 0 1 {name=l12 lab=T1}
-C {lab_pin.sym} 920 0 0 1 {name=l13 lab=VSS}
-T {switch, mid length} 960 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MS1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {switch, mid length} 520 155 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 280 0 0 {name=MS1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 1220 -30 0 1 {name=l14 lab=T1}
-C {lab_pin.sym} 1180 0 0 0 {name=l15 lab=NB}
-C {lab_pin.sym} 1220 30 0 1 {name=l16 lab=VSS}
-C {lab_pin.sym} 1220 0 0 1 {name=l17 lab=VSS}
-T {starving tail, copies the bias 1:1} 1260 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MP2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {starving tail, copies the bias 1:1} 520 275 0 0 0.2 0.2 {}
+C {vdd.sym} 420 -50 0 0 {name=l1 lab=RAIL global=false}
+C {gnd.sym} 480 160 0 0 {name=l2 lab=VSS global=false}
+C {gnd.sym} 420 330 0 0 {name=l3 lab=VSS global=false}
+C {lab_wire.sym} 640 80 0 0 {name=l100 lab=N1}
+C {sg13g2_pr/cap_cpara.sym} 740 110 0 0 {name=C2 model=cparasitic C=1f spiceprefix=X}
+T {stage wire estimate} 720 95 0 1 0.2 0.2 {}
+C {gnd.sym} 740 140 0 0 {name=l4 lab=VSS global=false}
+C {lab_wire.sym} 420 230 0 0 {name=l110 lab=T1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 0 0 0 {name=MP2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 1520 -30 0 1 {name=l18 lab=RAIL}
-C {lab_pin.sym} 1480 0 0 0 {name=l19 lab=N1}
-C {lab_pin.sym} 1520 30 0 1 {name=l20 lab=N2}
-C {lab_pin.sym} 1520 0 0 1 {name=l21 lab=RAIL}
-T {mid length for threshold at 0.25 V} 1560 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MN2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {mid length for threshold at 0.25 V} 1000 -5 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 160 0 0 {name=MN2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 20 230 0 1 {name=l22 lab=N2}
-C {lab_pin.sym} -20 260 0 0 {name=l23 lab=N1}
-C {lab_pin.sym} 20 290 0 1 {name=l24 lab=T2}
-C {lab_pin.sym} 20 260 0 1 {name=l25 lab=VSS}
-T {switch, mid length} 60 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 260 0 0 {name=MS2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {switch, mid length} 1000 155 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 280 0 0 {name=MS2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 320 230 0 1 {name=l26 lab=T2}
-C {lab_pin.sym} 280 260 0 0 {name=l27 lab=NB}
-C {lab_pin.sym} 320 290 0 1 {name=l28 lab=VSS}
-C {lab_pin.sym} 320 260 0 1 {name=l29 lab=VSS}
-T {starving tail, copies the bias 1:1} 360 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 260 0 0 {name=MP3 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {starving tail, copies the bias 1:1} 1000 275 0 0 0.2 0.2 {}
+C {vdd.sym} 900 -50 0 0 {name=l5 lab=RAIL global=false}
+C {gnd.sym} 960 160 0 0 {name=l6 lab=VSS global=false}
+C {gnd.sym} 900 330 0 0 {name=l7 lab=VSS global=false}
+C {lab_wire.sym} 1120 80 0 0 {name=l101 lab=N2}
+C {sg13g2_pr/cap_cpara.sym} 1220 110 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
+T {stage wire estimate} 1200 95 0 1 0.2 0.2 {}
+C {gnd.sym} 1220 140 0 0 {name=l8 lab=VSS global=false}
+C {lab_wire.sym} 900 230 0 0 {name=l111 lab=T2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 0 0 0 {name=MP3 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 620 230 0 1 {name=l30 lab=RAIL}
-C {lab_pin.sym} 580 260 0 0 {name=l31 lab=N2}
-C {lab_pin.sym} 620 290 0 1 {name=l32 lab=N3}
-C {lab_pin.sym} 620 260 0 1 {name=l33 lab=RAIL}
-T {mid length for threshold at 0.25 V} 660 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 260 0 0 {name=MN3 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {mid length for threshold at 0.25 V} 1480 -5 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 160 0 0 {name=MN3 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 920 230 0 1 {name=l34 lab=N3}
-C {lab_pin.sym} 880 260 0 0 {name=l35 lab=N2}
-C {lab_pin.sym} 920 290 0 1 {name=l36 lab=T3}
-C {lab_pin.sym} 920 260 0 1 {name=l37 lab=VSS}
-T {switch, mid length} 960 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 260 0 0 {name=MS3 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {switch, mid length} 1480 155 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 280 0 0 {name=MS3 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 1220 230 0 1 {name=l38 lab=T3}
-C {lab_pin.sym} 1180 260 0 0 {name=l39 lab=NB}
-C {lab_pin.sym} 1220 290 0 1 {name=l40 lab=VSS}
-C {lab_pin.sym} 1220 260 0 1 {name=l41 lab=VSS}
-T {starving tail, copies the bias 1:1} 1260 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 260 0 0 {name=MP4 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {starving tail, copies the bias 1:1} 1480 275 0 0 0.2 0.2 {}
+C {vdd.sym} 1380 -50 0 0 {name=l9 lab=RAIL global=false}
+C {gnd.sym} 1440 160 0 0 {name=l10 lab=VSS global=false}
+C {gnd.sym} 1380 330 0 0 {name=l11 lab=VSS global=false}
+C {lab_wire.sym} 1600 80 0 0 {name=l102 lab=N3}
+C {sg13g2_pr/cap_cpara.sym} 1700 110 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
+T {stage wire estimate} 1680 95 0 1 0.2 0.2 {}
+C {gnd.sym} 1700 140 0 0 {name=l12 lab=VSS global=false}
+C {lab_wire.sym} 1380 230 0 0 {name=l112 lab=T3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1840 0 0 0 {name=MP4 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 1520 230 0 1 {name=l42 lab=RAIL}
-C {lab_pin.sym} 1480 260 0 0 {name=l43 lab=N3}
-C {lab_pin.sym} 1520 290 0 1 {name=l44 lab=N4}
-C {lab_pin.sym} 1520 260 0 1 {name=l45 lab=RAIL}
-T {mid length for threshold at 0.25 V} 1560 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MN4 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {mid length for threshold at 0.25 V} 1960 -5 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 160 0 0 {name=MN4 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 20 490 0 1 {name=l46 lab=N4}
-C {lab_pin.sym} -20 520 0 0 {name=l47 lab=N3}
-C {lab_pin.sym} 20 550 0 1 {name=l48 lab=T4}
-C {lab_pin.sym} 20 520 0 1 {name=l49 lab=VSS}
-T {switch, mid length} 60 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 520 0 0 {name=MS4 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {switch, mid length} 1960 155 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 280 0 0 {name=MS4 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 320 490 0 1 {name=l50 lab=T4}
-C {lab_pin.sym} 280 520 0 0 {name=l51 lab=NB}
-C {lab_pin.sym} 320 550 0 1 {name=l52 lab=VSS}
-C {lab_pin.sym} 320 520 0 1 {name=l53 lab=VSS}
-T {starving tail, copies the bias 1:1} 360 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 520 0 0 {name=MP5 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {starving tail, copies the bias 1:1} 1960 275 0 0 0.2 0.2 {}
+C {vdd.sym} 1860 -50 0 0 {name=l13 lab=RAIL global=false}
+C {gnd.sym} 1920 160 0 0 {name=l14 lab=VSS global=false}
+C {gnd.sym} 1860 330 0 0 {name=l15 lab=VSS global=false}
+C {lab_wire.sym} 2080 80 0 0 {name=l103 lab=N4}
+C {sg13g2_pr/cap_cpara.sym} 2180 110 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
+T {stage wire estimate} 2160 95 0 1 0.2 0.2 {}
+C {gnd.sym} 2180 140 0 0 {name=l16 lab=VSS global=false}
+C {lab_wire.sym} 1860 230 0 0 {name=l113 lab=T4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2320 0 0 0 {name=MP5 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 620 490 0 1 {name=l54 lab=RAIL}
-C {lab_pin.sym} 580 520 0 0 {name=l55 lab=N4}
-C {lab_pin.sym} 620 550 0 1 {name=l56 lab=N5}
-C {lab_pin.sym} 620 520 0 1 {name=l57 lab=RAIL}
-T {mid length for threshold at 0.25 V} 660 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 520 0 0 {name=MN5 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {mid length for threshold at 0.25 V} 2440 -5 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 160 0 0 {name=MN5 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 920 490 0 1 {name=l58 lab=N5}
-C {lab_pin.sym} 880 520 0 0 {name=l59 lab=N4}
-C {lab_pin.sym} 920 550 0 1 {name=l60 lab=T5}
-C {lab_pin.sym} 920 520 0 1 {name=l61 lab=VSS}
-T {switch, mid length} 960 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 520 0 0 {name=MS5 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {switch, mid length} 2440 155 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 280 0 0 {name=MS5 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 1220 490 0 1 {name=l62 lab=T5}
-C {lab_pin.sym} 1180 520 0 0 {name=l63 lab=NB}
-C {lab_pin.sym} 1220 550 0 1 {name=l64 lab=VSS}
-C {lab_pin.sym} 1220 520 0 1 {name=l65 lab=VSS}
-T {starving tail, copies the bias 1:1} 1260 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 520 0 0 {name=MP6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {starving tail, copies the bias 1:1} 2440 275 0 0 0.2 0.2 {}
+C {vdd.sym} 2340 -50 0 0 {name=l17 lab=RAIL global=false}
+C {gnd.sym} 2400 160 0 0 {name=l18 lab=VSS global=false}
+C {gnd.sym} 2340 330 0 0 {name=l19 lab=VSS global=false}
+C {lab_wire.sym} 2560 80 0 0 {name=l104 lab=N5}
+C {sg13g2_pr/cap_cpara.sym} 2660 110 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
+T {stage wire estimate} 2640 95 0 1 0.2 0.2 {}
+C {gnd.sym} 2660 140 0 0 {name=l20 lab=VSS global=false}
+C {lab_wire.sym} 2340 230 0 0 {name=l114 lab=T5}
+C {lab_wire.sym} 320 400 0 0 {name=l120 lab=NB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MP6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 1520 490 0 1 {name=l66 lab=RAIL}
-C {lab_pin.sym} 1480 520 0 0 {name=l67 lab=N5}
-C {lab_pin.sym} 1520 550 0 1 {name=l68 lab=OSC}
-C {lab_pin.sym} 1520 520 0 1 {name=l69 lab=RAIL}
-T {output buffer, drives the mux} 1560 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MN6 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {output buffer, drives the mux} 2920 -5 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 160 0 0 {name=MN6 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 20 750 0 1 {name=l70 lab=OSC}
-C {lab_pin.sym} -20 780 0 0 {name=l71 lab=N5}
-C {lab_pin.sym} 20 810 0 1 {name=l72 lab=VSS}
-C {lab_pin.sym} 20 780 0 1 {name=l73 lab=VSS}
-T {output buffer} 60 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 780 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 750 0 0 {name=l74 lab=OSC}
-C {lab_pin.sym} 300 810 0 0 {name=l75 lab=VSS}
-T {output wire estimate} 360 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 780 0 0 {name=C2 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 600 750 0 0 {name=l76 lab=N1}
-C {lab_pin.sym} 600 810 0 0 {name=l77 lab=VSS}
-T {stage wire estimate} 660 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 780 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 900 750 0 0 {name=l78 lab=N2}
-C {lab_pin.sym} 900 810 0 0 {name=l79 lab=VSS}
-T {stage wire estimate} 960 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 780 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1200 750 0 0 {name=l80 lab=N3}
-C {lab_pin.sym} 1200 810 0 0 {name=l81 lab=VSS}
-T {stage wire estimate} 1260 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 780 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1500 750 0 0 {name=l82 lab=N4}
-C {lab_pin.sym} 1500 810 0 0 {name=l83 lab=VSS}
-T {stage wire estimate} 1560 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1040 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 0 1010 0 0 {name=l84 lab=N5}
-C {lab_pin.sym} 0 1070 0 0 {name=l85 lab=VSS}
-T {stage wire estimate} 60 1080 0 0 0.2 0.2 {}
+T {output buffer} 2920 155 0 0 0.2 0.2 {}
+C {vdd.sym} 2820 -50 0 0 {name=l21 lab=RAIL global=false}
+C {gnd.sym} 2820 210 0 0 {name=l22 lab=VSS global=false}
+C {sg13g2_pr/cap_cpara.sym} 3140 110 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
+T {output wire estimate} 3120 95 0 1 0.2 0.2 {}
+C {gnd.sym} 3140 140 0 0 {name=l23 lab=VSS global=false}
