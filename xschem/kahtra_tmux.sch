@@ -4,215 +4,331 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 -400 0 0 {name=p0 lab=RAIL}
-C {ipin.sym} -200 -360 0 0 {name=p1 lab=OSC}
-C {ipin.sym} -200 -320 0 0 {name=p2 lab=TEST_EN}
-C {ipin.sym} -200 -280 0 0 {name=p3 lab=TCLK}
-C {iopin.sym} -200 -240 0 0 {name=p4 lab=VDD_T}
-C {opin.sym} -200 -200 0 0 {name=p5 lab=CK}
-C {opin.sym} -200 -160 0 0 {name=p6 lab=OSC_T}
-C {iopin.sym} -200 -120 0 0 {name=p7 lab=VSS}
-C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=R1 w=0.5u l=200u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -30 0 0 {name=l0 lab=TEST_EN}
-C {lab_pin.sym} 0 30 0 0 {name=l1 lab=VSS}
-T {540 kohm pull-down: test off when the pin floats} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MP1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+N -1120 200 -1040 200 {lab=TEST_EN}
+N -1040 200 -300 200 {lab=TEST_EN}
+N -1040 200 -1040 270 {lab=TEST_EN}
+N -1040 330 -1040 580 {lab=VSS}
+N -240 90 -240 120 {lab=RAIL}
+N -240 0 -240 90 {lab=RAIL}
+N -240 290 -240 320 {lab=VSS}
+N -240 320 -240 580 {lab=VSS}
+N -240 150 -240 200 {lab=ENB}
+N -240 200 -240 260 {lab=ENB}
+N -300 120 -280 120 {lab=TEST_EN}
+N -300 290 -280 290 {lab=TEST_EN}
+N -300 120 -300 200 {lab=TEST_EN}
+N -300 200 -300 290 {lab=TEST_EN}
+N 20 90 20 120 {lab=RAIL}
+N 20 0 20 90 {lab=RAIL}
+N 20 290 20 320 {lab=VSS}
+N 20 320 20 580 {lab=VSS}
+N 20 150 20 200 {lab=EN}
+N 20 200 20 260 {lab=EN}
+N -40 120 -20 120 {lab=ENB}
+N -40 290 -20 290 {lab=ENB}
+N -40 120 -40 200 {lab=ENB}
+N -40 200 -40 290 {lab=ENB}
+N -240 200 -170 200 {lab=ENB}
+N -170 200 -100 200 {lab=ENB}
+N -100 200 -40 200 {lab=ENB}
+N 20 200 60 200 {lab=EN}
+N 60 200 140 200 {lab=EN}
+N 260 90 260 120 {lab=RAIL}
+N 260 0 260 90 {lab=RAIL}
+N 480 90 480 120 {lab=RAIL}
+N 480 0 480 90 {lab=RAIL}
+N 260 150 260 200 {lab=SELO}
+N 260 200 260 260 {lab=SELO}
+N 260 200 480 200 {lab=SELO}
+N 480 150 480 200 {lab=SELO}
+N 260 320 260 360 {lab=S3}
+N 260 360 260 390 {lab=S3}
+N 260 420 260 450 {lab=VSS}
+N 260 450 260 580 {lab=VSS}
+N 260 290 340 290 {lab=VSS}
+N 200 120 220 120 {lab=OSC}
+N 200 290 220 290 {lab=OSC}
+N 200 120 200 290 {lab=OSC}
+N 180 420 220 420 {lab=ENB}
+N 420 120 440 120 {lab=ENB}
+N -100 200 -100 500 {lab=ENB}
+N -100 500 180 500 {lab=ENB}
+N 180 500 420 500 {lab=ENB}
+N 420 120 420 500 {lab=ENB}
+N 180 420 180 500 {lab=ENB}
+N -1120 -60 200 -60 {lab=OSC}
+N 200 -60 200 120 {lab=OSC}
+N 480 200 580 200 {lab=SELO}
+N 580 40 580 200 {lab=SELO}
+N 580 40 620 40 {lab=SELO}
+N 620 40 1100 40 {lab=SELO}
+N 1100 40 1100 120 {lab=SELO}
+N 720 90 720 120 {lab=RAIL}
+N 720 0 720 90 {lab=RAIL}
+N 940 90 940 120 {lab=RAIL}
+N 940 0 940 90 {lab=RAIL}
+N 720 150 720 200 {lab=SELT}
+N 720 200 720 260 {lab=SELT}
+N 720 200 940 200 {lab=SELT}
+N 940 150 940 200 {lab=SELT}
+N 720 320 720 360 {lab=S4}
+N 720 360 720 390 {lab=S4}
+N 720 420 720 450 {lab=VSS}
+N 720 450 720 580 {lab=VSS}
+N 720 290 800 290 {lab=VSS}
+N 660 120 680 120 {lab=TCLK}
+N 660 290 680 290 {lab=TCLK}
+N 660 120 660 290 {lab=TCLK}
+N 640 420 680 420 {lab=EN}
+N 880 120 900 120 {lab=EN}
+N 140 200 140 540 {lab=EN}
+N 140 540 640 540 {lab=EN}
+N 640 540 880 540 {lab=EN}
+N 880 120 880 540 {lab=EN}
+N 640 420 640 540 {lab=EN}
+N -1120 -120 660 -120 {lab=TCLK}
+N 660 -120 660 120 {lab=TCLK}
+N 940 200 1020 200 {lab=SELT}
+N 1020 200 1020 320 {lab=SELT}
+N 1020 320 1020 500 {lab=SELT}
+N 1160 90 1160 120 {lab=RAIL}
+N 1160 0 1160 90 {lab=RAIL}
+N 1380 90 1380 120 {lab=RAIL}
+N 1380 0 1380 90 {lab=RAIL}
+N 1160 150 1160 200 {lab=CK}
+N 1160 200 1160 260 {lab=CK}
+N 1160 200 1380 200 {lab=CK}
+N 1380 150 1380 200 {lab=CK}
+N 1160 320 1160 360 {lab=S5}
+N 1160 360 1160 390 {lab=S5}
+N 1160 420 1160 450 {lab=VSS}
+N 1160 450 1160 580 {lab=VSS}
+N 1160 290 1240 290 {lab=VSS}
+N 1100 120 1120 120 {lab=SELO}
+N 1100 290 1120 290 {lab=SELO}
+N 1100 120 1100 290 {lab=SELO}
+N 1080 420 1120 420 {lab=SELT}
+N 1320 120 1340 120 {lab=SELT}
+N 1020 500 1080 500 {lab=SELT}
+N 1080 500 1320 500 {lab=SELT}
+N 1320 120 1320 500 {lab=SELT}
+N 1080 420 1080 500 {lab=SELT}
+N 1380 200 1480 200 {lab=CK}
+N 1480 200 1600 200 {lab=CK}
+N 1480 200 1480 270 {lab=CK}
+N 1480 330 1480 580 {lab=VSS}
+N -1120 0 -240 0 {lab=RAIL}
+N -240 0 20 0 {lab=RAIL}
+N 20 0 260 0 {lab=RAIL}
+N 260 0 480 0 {lab=RAIL}
+N 480 0 720 0 {lab=RAIL}
+N 720 0 940 0 {lab=RAIL}
+N 940 0 1160 0 {lab=RAIL}
+N 1160 0 1380 0 {lab=RAIL}
+N -1120 580 -1040 580 {lab=VSS}
+N -1040 580 -240 580 {lab=VSS}
+N -240 580 20 580 {lab=VSS}
+N 20 580 260 580 {lab=VSS}
+N 260 580 720 580 {lab=VSS}
+N 720 580 1160 580 {lab=VSS}
+N 1160 580 1480 580 {lab=VSS}
+N 1480 580 1480 1240 {lab=VSS}
+N -540 870 -540 900 {lab=RAIL}
+N -540 820 -540 870 {lab=RAIL}
+N -540 1070 -540 1100 {lab=VSS}
+N -540 1100 -540 1240 {lab=VSS}
+N -540 930 -540 980 {lab=OSCB}
+N -540 980 -540 1040 {lab=OSCB}
+N -600 900 -580 900 {lab=OSC}
+N -600 1070 -580 1070 {lab=OSC}
+N -600 900 -600 980 {lab=OSC}
+N -600 980 -600 1070 {lab=OSC}
+N -740 980 -700 980 {lab=OSC}
+N -700 980 -600 980 {lab=OSC}
+N -700 980 -700 1280 {lab=OSC}
+N -700 1280 180 1280 {lab=OSC}
+N 180 1070 180 1280 {lab=OSC}
+N 160 1070 180 1070 {lab=OSC}
+N -540 980 -400 980 {lab=OSCB}
+N -400 980 -240 980 {lab=OSCB}
+N -240 980 -240 1070 {lab=OSCB}
+N -240 1070 -220 1070 {lab=OSCB}
+N -180 870 -180 900 {lab=VDD_T}
+N -180 780 -180 870 {lab=VDD_T}
+N -180 1070 -180 1100 {lab=VSS}
+N -180 1100 -180 1240 {lab=VSS}
+N 120 870 120 900 {lab=VDD_T}
+N 120 780 120 870 {lab=VDD_T}
+N 120 1070 120 1100 {lab=VSS}
+N 120 1100 120 1240 {lab=VSS}
+N -180 930 -180 1000 {lab=LSP}
+N -180 1000 -180 1040 {lab=LSP}
+N -180 1000 -120 1000 {lab=LSP}
+N -120 1000 60 1000 {lab=LSP}
+N 60 900 60 1000 {lab=LSP}
+N 60 900 80 900 {lab=LSP}
+N 120 930 120 960 {lab=LSN}
+N 120 960 120 1000 {lab=LSN}
+N 120 1000 120 1040 {lab=LSN}
+N -120 960 120 960 {lab=LSN}
+N -120 900 -120 960 {lab=LSN}
+N -140 900 -120 900 {lab=LSN}
+N 360 870 360 900 {lab=VDD_T}
+N 360 780 360 870 {lab=VDD_T}
+N 360 1070 360 1100 {lab=VSS}
+N 360 1100 360 1240 {lab=VSS}
+N 360 930 360 980 {lab=OSC_T}
+N 360 980 360 1040 {lab=OSC_T}
+N 300 900 320 900 {lab=LSN}
+N 300 1070 320 1070 {lab=LSN}
+N 300 900 300 1000 {lab=LSN}
+N 300 1000 300 1070 {lab=LSN}
+N 120 1000 240 1000 {lab=LSN}
+N 240 1000 300 1000 {lab=LSN}
+N 360 980 500 980 {lab=OSC_T}
+N 500 980 600 980 {lab=OSC_T}
+N 500 980 500 1050 {lab=OSC_T}
+N 500 1110 500 1240 {lab=VSS}
+N -280 780 -180 780 {lab=VDD_T}
+N -180 780 120 780 {lab=VDD_T}
+N 120 780 360 780 {lab=VDD_T}
+N -540 1240 -180 1240 {lab=VSS}
+N -180 1240 120 1240 {lab=VSS}
+N 120 1240 360 1240 {lab=VSS}
+N 360 1240 500 1240 {lab=VSS}
+N 500 1240 1480 1240 {lab=VSS}
+C {iopin.sym} -1120 0 0 1 {name=p0 lab=RAIL}
+C {ipin.sym} -1120 -60 0 0 {name=p1 lab=OSC}
+C {ipin.sym} -1120 200 0 0 {name=p2 lab=TEST_EN}
+C {ipin.sym} -1120 -120 0 0 {name=p3 lab=TCLK}
+C {iopin.sym} -280 780 0 1 {name=p4 lab=VDD_T}
+C {opin.sym} 1600 200 0 0 {name=p5 lab=CK}
+C {opin.sym} 600 980 0 0 {name=p6 lab=OSC_T}
+C {iopin.sym} -1120 580 0 1 {name=p7 lab=VSS}
+C {sg13g2_pr/rhigh.sym} -1040 300 0 0 {name=R1 w=0.5u l=200u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {540 kohm pull-down:
+test off when the pin floats} -1020 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -260 120 0 0 {name=MP1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 320 -30 0 1 {name=l2 lab=RAIL}
-C {lab_pin.sym} 280 0 0 0 {name=l3 lab=TEST_EN}
-C {lab_pin.sym} 320 30 0 1 {name=l4 lab=ENB}
-C {lab_pin.sym} 320 0 0 1 {name=l5 lab=RAIL}
-T {gate only: takes the 1.32 V test level} 360 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MN1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {gate only: takes the
+1.32 V test level} -230 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -260 290 0 0 {name=MN1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 620 -30 0 1 {name=l6 lab=ENB}
-C {lab_pin.sym} 580 0 0 0 {name=l7 lab=TEST_EN}
-C {lab_pin.sym} 620 30 0 1 {name=l8 lab=VSS}
-C {lab_pin.sym} 620 0 0 1 {name=l9 lab=VSS}
-T {gate only: takes the 1.32 V test level} 660 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MP2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {gate only: takes the
+1.32 V test level} -230 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=MP2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 920 -30 0 1 {name=l10 lab=RAIL}
-C {lab_pin.sym} 880 0 0 0 {name=l11 lab=ENB}
-C {lab_pin.sym} 920 30 0 1 {name=l12 lab=EN}
-C {lab_pin.sym} 920 0 0 1 {name=l13 lab=RAIL}
-T {rail-domain enable} 960 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MN2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {rail-domain enable} 30 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 290 0 0 {name=MN2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1220 -30 0 1 {name=l14 lab=EN}
-C {lab_pin.sym} 1180 0 0 0 {name=l15 lab=ENB}
-C {lab_pin.sym} 1220 30 0 1 {name=l16 lab=VSS}
-C {lab_pin.sym} 1220 0 0 1 {name=l17 lab=VSS}
-T {rail-domain enable} 1260 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MP3A l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {rail-domain enable} 30 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 120 0 0 {name=MP3A l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 1520 -30 0 1 {name=l18 lab=RAIL}
-C {lab_pin.sym} 1480 0 0 0 {name=l19 lab=OSC}
-C {lab_pin.sym} 1520 30 0 1 {name=l20 lab=SELO}
-C {lab_pin.sym} 1520 0 0 1 {name=l21 lab=RAIL}
-T {oscillator path, mid length for a 0.25 V rail} 1560 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MP3B l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {oscillator path, mid
+length for a 0.25 V rail} 270 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 120 0 0 {name=MP3B l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 20 230 0 1 {name=l22 lab=RAIL}
-C {lab_pin.sym} -20 260 0 0 {name=l23 lab=ENB}
-C {lab_pin.sym} 20 290 0 1 {name=l24 lab=SELO}
-C {lab_pin.sym} 20 260 0 1 {name=l25 lab=RAIL}
-T {nand pull-up} 60 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 260 0 0 {name=MN3A l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {nand pull-up} 490 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 290 0 0 {name=MN3A l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 320 230 0 1 {name=l26 lab=SELO}
-C {lab_pin.sym} 280 260 0 0 {name=l27 lab=OSC}
-C {lab_pin.sym} 320 290 0 1 {name=l28 lab=S3}
-C {lab_pin.sym} 320 260 0 1 {name=l29 lab=VSS}
-T {series nmos} 360 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 260 0 0 {name=MN3B l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {series nmos} 270 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 420 0 0 {name=MN3B l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 620 230 0 1 {name=l30 lab=S3}
-C {lab_pin.sym} 580 260 0 0 {name=l31 lab=ENB}
-C {lab_pin.sym} 620 290 0 1 {name=l32 lab=VSS}
-C {lab_pin.sym} 620 260 0 1 {name=l33 lab=VSS}
-T {series nmos} 660 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 260 0 0 {name=MP4A l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {series nmos} 270 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 120 0 0 {name=MP4A l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 920 230 0 1 {name=l34 lab=RAIL}
-C {lab_pin.sym} 880 260 0 0 {name=l35 lab=TCLK}
-C {lab_pin.sym} 920 290 0 1 {name=l36 lab=SELT}
-C {lab_pin.sym} 920 260 0 1 {name=l37 lab=RAIL}
-T {test clock path, tclk reaches a gate only} 960 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 260 0 0 {name=MP4B l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {test clock path,
+tclk reaches a gate only} 730 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 120 0 0 {name=MP4B l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 1220 230 0 1 {name=l38 lab=RAIL}
-C {lab_pin.sym} 1180 260 0 0 {name=l39 lab=EN}
-C {lab_pin.sym} 1220 290 0 1 {name=l40 lab=SELT}
-C {lab_pin.sym} 1220 260 0 1 {name=l41 lab=RAIL}
-T {nand pull-up} 1260 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 260 0 0 {name=MN4A l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {nand pull-up} 950 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 290 0 0 {name=MN4A l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1520 230 0 1 {name=l42 lab=SELT}
-C {lab_pin.sym} 1480 260 0 0 {name=l43 lab=TCLK}
-C {lab_pin.sym} 1520 290 0 1 {name=l44 lab=S4}
-C {lab_pin.sym} 1520 260 0 1 {name=l45 lab=VSS}
-T {series nmos} 1560 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MN4B l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {series nmos} 730 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 420 0 0 {name=MN4B l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 20 490 0 1 {name=l46 lab=S4}
-C {lab_pin.sym} -20 520 0 0 {name=l47 lab=EN}
-C {lab_pin.sym} 20 550 0 1 {name=l48 lab=VSS}
-C {lab_pin.sym} 20 520 0 1 {name=l49 lab=VSS}
-T {series nmos} 60 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 520 0 0 {name=MP5A l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {series nmos} 730 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 120 0 0 {name=MP5A l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 320 490 0 1 {name=l50 lab=RAIL}
-C {lab_pin.sym} 280 520 0 0 {name=l51 lab=SELO}
-C {lab_pin.sym} 320 550 0 1 {name=l52 lab=CK}
-C {lab_pin.sym} 320 520 0 1 {name=l53 lab=RAIL}
-T {mux output, drives the clock generator input} 360 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 520 0 0 {name=MP5B l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {mux output, drives the
+clock generator input} 1170 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 120 0 0 {name=MP5B l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 620 490 0 1 {name=l54 lab=RAIL}
-C {lab_pin.sym} 580 520 0 0 {name=l55 lab=SELT}
-C {lab_pin.sym} 620 550 0 1 {name=l56 lab=CK}
-C {lab_pin.sym} 620 520 0 1 {name=l57 lab=RAIL}
-T {nand pull-up} 660 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 520 0 0 {name=MN5A l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {nand pull-up} 1390 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 290 0 0 {name=MN5A l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 920 490 0 1 {name=l58 lab=CK}
-C {lab_pin.sym} 880 520 0 0 {name=l59 lab=SELO}
-C {lab_pin.sym} 920 550 0 1 {name=l60 lab=S5}
-C {lab_pin.sym} 920 520 0 1 {name=l61 lab=VSS}
-T {series nmos} 960 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 520 0 0 {name=MN5B l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {series nmos} 1170 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 420 0 0 {name=MN5B l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1220 490 0 1 {name=l62 lab=S5}
-C {lab_pin.sym} 1180 520 0 0 {name=l63 lab=SELT}
-C {lab_pin.sym} 1220 550 0 1 {name=l64 lab=VSS}
-C {lab_pin.sym} 1220 520 0 1 {name=l65 lab=VSS}
-T {series nmos} 1260 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 520 0 0 {name=MP6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {series nmos} 1170 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1480 300 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
+T {wire to clock generator} 1500 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -560 900 0 0 {name=MP6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 1520 490 0 1 {name=l66 lab=RAIL}
-C {lab_pin.sym} 1480 520 0 0 {name=l67 lab=OSC}
-C {lab_pin.sym} 1520 550 0 1 {name=l68 lab=OSCB}
-C {lab_pin.sym} 1520 520 0 1 {name=l69 lab=RAIL}
-T {complement for the shifter} 1560 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MN6 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {complement for the shifter} -530 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -560 1070 0 0 {name=MN6 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 20 750 0 1 {name=l70 lab=OSCB}
-C {lab_pin.sym} -20 780 0 0 {name=l71 lab=OSC}
-C {lab_pin.sym} 20 810 0 1 {name=l72 lab=VSS}
-C {lab_pin.sym} 20 780 0 1 {name=l73 lab=VSS}
-T {complement for the shifter} 60 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 780 0 0 {name=MN7 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-C {lab_pin.sym} 320 750 0 1 {name=l74 lab=LSN}
-C {lab_pin.sym} 280 780 0 0 {name=l75 lab=OSC}
-C {lab_pin.sym} 320 810 0 1 {name=l76 lab=VSS}
-C {lab_pin.sym} 320 780 0 1 {name=l77 lab=VSS}
-T {low threshold at l=0.5u, beats the pull-up from a 0.4 V input} 360 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 780 0 0 {name=MN8 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-C {lab_pin.sym} 620 750 0 1 {name=l78 lab=LSP}
-C {lab_pin.sym} 580 780 0 0 {name=l79 lab=OSCB}
-C {lab_pin.sym} 620 810 0 1 {name=l80 lab=VSS}
-C {lab_pin.sym} 620 780 0 1 {name=l81 lab=VSS}
-T {low threshold at l=0.5u} 660 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 780 0 0 {name=MP7 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {complement for the shifter} -530 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -160 900 0 1 {name=MP8 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 920 750 0 1 {name=l82 lab=VDD_T}
-C {lab_pin.sym} 880 780 0 0 {name=l83 lab=LSP}
-C {lab_pin.sym} 920 810 0 1 {name=l84 lab=LSN}
-C {lab_pin.sym} 920 780 0 1 {name=l85 lab=VDD_T}
-T {weak long pull-up, no static current} 960 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 780 0 0 {name=MP8 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {weak long pull-up,
+no static current} -290 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 900 0 0 {name=MP7 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 1220 750 0 1 {name=l86 lab=VDD_T}
-C {lab_pin.sym} 1180 780 0 0 {name=l87 lab=LSN}
-C {lab_pin.sym} 1220 810 0 1 {name=l88 lab=LSP}
-C {lab_pin.sym} 1220 780 0 1 {name=l89 lab=VDD_T}
-T {weak long pull-up, no static current} 1260 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 780 0 0 {name=MP9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {weak long pull-up,
+no static current} 130 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 1070 0 0 {name=MN8 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+T {low threshold at l=0.5u} -170 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 1070 0 1 {name=MN7 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+T {low threshold at l=0.5u,
+beats the pull-up
+from a 0.4 V input} -30 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 900 0 0 {name=MP9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 1520 750 0 1 {name=l90 lab=VDD_T}
-C {lab_pin.sym} 1480 780 0 0 {name=l91 lab=LSN}
-C {lab_pin.sym} 1520 810 0 1 {name=l92 lab=OSC_T}
-C {lab_pin.sym} 1520 780 0 1 {name=l93 lab=VDD_T}
-T {test-domain buffer} 1560 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=MN9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {test-domain buffer} 370 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 1070 0 0 {name=MN9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 20 1010 0 1 {name=l94 lab=OSC_T}
-C {lab_pin.sym} -20 1040 0 0 {name=l95 lab=LSN}
-C {lab_pin.sym} 20 1070 0 1 {name=l96 lab=VSS}
-C {lab_pin.sym} 20 1040 0 1 {name=l97 lab=VSS}
-T {test-domain buffer} 60 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 1040 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 300 1010 0 0 {name=l98 lab=CK}
-C {lab_pin.sym} 300 1070 0 0 {name=l99 lab=VSS}
-T {wire to clock generator} 360 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 1040 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 1010 0 0 {name=l100 lab=OSC_T}
-C {lab_pin.sym} 600 1070 0 0 {name=l101 lab=VSS}
-T {wire to counter} 660 1080 0 0 0.2 0.2 {}
+T {test-domain buffer} 370 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 1080 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
+T {wire to counter} 520 1130 0 0 0.2 0.2 {}
+C {lab_wire.sym} -170 200 0 0 {name=l0 sig_type=std_logic lab=ENB}
+C {lab_wire.sym} 260 360 0 0 {name=l1 sig_type=std_logic lab=S3}
+C {lab_pin.sym} 340 290 0 1 {name=l2 lab=VSS}
+C {lab_wire.sym} 620 40 0 0 {name=l3 sig_type=std_logic lab=SELO}
+C {lab_wire.sym} 720 360 0 0 {name=l4 sig_type=std_logic lab=S4}
+C {lab_pin.sym} 800 290 0 1 {name=l5 lab=VSS}
+C {lab_wire.sym} 60 200 0 0 {name=l6 sig_type=std_logic lab=EN}
+C {lab_wire.sym} 1020 320 0 0 {name=l7 sig_type=std_logic lab=SELT}
+C {lab_wire.sym} 1160 360 0 0 {name=l8 sig_type=std_logic lab=S5}
+C {lab_pin.sym} 1240 290 0 1 {name=l9 lab=VSS}
+C {lab_pin.sym} -540 820 0 1 {name=l10 lab=RAIL}
+C {lab_pin.sym} -740 980 0 0 {name=l11 lab=OSC}
+C {lab_wire.sym} -400 980 0 0 {name=l12 sig_type=std_logic lab=OSCB}
+C {lab_wire.sym} -120 1000 0 0 {name=l13 sig_type=std_logic lab=LSP}
+C {lab_wire.sym} 240 1000 0 0 {name=l14 sig_type=std_logic lab=LSN}
