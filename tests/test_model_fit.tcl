@@ -1,0 +1,116 @@
+# tests of bench/model_fit.tcl on written runs with known answers
+set here [file dirname [file normalize [info script]]]
+source [file join $here check.tcl]
+source [file join [file dirname $here] bench model_fit.tcl]
+
+proc near {a b tolerance} {
+    expr {abs($a - $b) <= $tolerance * abs($b)}
+}
+
+# columns, appended runs and their repeated headers
+set columns [read_columns [file join $here cases model_columns.txt]]
+check columns_appended [expr {[dict get $columns vrail] eq {0.39 0.58 0.30 0.55}}] [dict get $columns vrail]
+check garbled_value_fails [catch {read_columns [file join $here cases model_columns_garbled.txt]}] "a garbled value was read"
+check short_row_fails [catch {read_columns [file join $here cases model_columns_short.txt]}] "a short row was read"
+check missing_file_fails [catch {read_columns [file join $here cases no_such_run.txt]}] "a missing run was read"
+
+# a ring of 1 us period on a 0.5 V rail, 10 uA into the rail and 1 uA out,
+# sampled every 10 ns with a swing of 2 to 98 % of the rail
+proc ring_run {period rail irail iout {swing 0.96}} {
+    set data [dict create time {} vrail {} vosc {} qrail {} qout {} qv {}]
+    for {set n 0} {$n <= 2000} {incr n} {
+        set t [expr {$n * 10e-9}]
+        set phase [expr {fmod($t / $period, 1.0)}]
+        set vosc [expr {$rail * (0.5 + 0.5 * $swing * sin(2 * 3.14159265358979 * ($phase - 0.1)))}]
+        dict lappend data time $t
+        dict lappend data vrail $rail
+        dict lappend data vosc $vosc
+        dict lappend data qrail [expr {$irail * $t}]
+        dict lappend data qout [expr {$iout * $t}]
+        dict lappend data qv [expr {$rail * $t}]
+    }
+    return $data
+}
+set periods [ring_periods [ring_run 1e-6 0.5 10e-6 1e-6]]
+lassign [lindex $periods 2] start period mean irail iout full
+check ring_period_count [expr {[llength $periods] >= 18 && [llength $periods] <= 20}] "[llength $periods] periods in 20 us"
+check ring_period [near $period 1e-6 0.01] "period $period"
+check ring_mean_rail [near $mean 0.5 0.001] "mean $mean"
+check ring_currents [expr {[near $irail 10e-6 0.001] && [near $iout 1e-6 0.001]}] "irail $irail, iout $iout"
+check ring_full_swing [expr {$full == 1}] "full $full"
+set slow [ring_periods [ring_run 2e-6 0.5 10e-6 1e-6]]
+check ring_slower_period [near [lindex $slow 2 1] 2e-6 0.01] "period [lindex $slow 2 1]"
+set small [ring_periods [ring_run 1e-6 0.5 10e-6 1e-6 0.7]]
+check small_swing_not_full [expr {[lindex $small 2 5] == 0}] "full [lindex $small 2 5]"
+check missing_column_fails [catch {ring_periods [dict remove [ring_run 1e-6 0.5 1e-6 1e-6] qv]}] "a run without qv was read"
+
+# start: first full-swing period followed by five more
+set records {}
+foreach mean {0.20 0.21 0.22 0.23 0.24 0.25 0.26 0.27 0.28 0.29 0.30} full {0 1 0 1 1 1 1 1 1 1 1} {
+    lappend records [list 0 1e-6 $mean 0 0 $full]
+}
+check start_after_glitch [expr {[start_voltage $records] == 0.23}] [start_voltage $records]
+check never_starts [expr {[start_voltage [lrange $records 0 4]] eq ""}] [start_voltage [lrange $records 0 4]]
+
+# tables: I_Q = I_RAIL - 5 I_OUT, binned by the rail
+set records [list \
+    [list 0 1e-6 0.301 10e-6 1e-6 1] \
+    [list 1e-6 1e-6 0.305 12e-6 1e-6 1] \
+    [list 2e-6 0.5e-6 0.412 20e-6 2e-6 1] \
+    [list 3e-6 0.5e-6 0.250 1e-6 0 1] \
+    [list 9e-6 0.5e-6 0.415 20e-6 2e-6 1]]
+set table [ring_tables $records 0.28 5e-6]
+check table_rows [expr {[llength $table] == 2}] $table
+lassign [lindex $table 0] v f iq
+check table_low_bin [expr {[near $v 0.303 0.001] && [near $f 1e6 0.001] && [near $iq 6e-6 0.001]}] "v $v f $f iq $iq"
+lassign [lindex $table 1] v f iq
+check table_high_bin [expr {[near $v 0.412 0.001] && [near $f 2e6 0.001] && [near $iq 10e-6 0.001]}] "v $v f $f iq $iq"
+
+# k = (5 V - V_OUT) / I_OUT * f * C: 1.5 V over 1 uA at 1 MHz with 8 pF is 12
+set hold [list [list 10e-6 1e-6 0.5 0 1e-6 1] [list 11e-6 1e-6 0.5 0 1e-6 1]]
+check k_known [near [fit_k $hold 9e-6 8e-12 1.0] 12.0 1e-6] [fit_k $hold 9e-6 8e-12 1.0]
+check k_faster_clock [near [fit_k [list [list 10e-6 0.5e-6 0.5 0 1e-6 1]] 9e-6 8e-12 1.0] 24.0 1e-6] "half the period"
+check k_no_hold_fails [catch {fit_k $hold 20e-6 8e-12 1.0}] "k without hold periods"
+check k_reverse_current_fails [catch {fit_k [list [list 10e-6 1e-6 0.5 0 -1e-6 1]] 9e-6 8e-12 1.0}] "k from a reverse current"
+
+# bridge: drop = |v_h| - V_RAIL - 500 I
+lassign [bridge_grid $columns] loads grid
+check bridge_loads [expr {$loads == 2}] $loads
+set point [lsearch -inline -index 0 [lsearch -all -inline -index 1 $grid 1.0e-05] 0.6000]
+check bridge_drop_known [near [lindex $point 2] 0.045 1e-6] $point
+set point [lsearch -inline -index 0 [lsearch -all -inline -index 1 $grid 2.0e-06] 0.4000]
+check bridge_drop_small_load [near [lindex $point 2] 0.009 1e-6] $point
+set uneven [dict create vh {0.4 0.6 0.4} vrail {0.3 0.5 0.2} iload {1e-6 1e-6 2e-6}]
+check bridge_uneven_grid_fails [catch {bridge_grid $uneven}] "an uneven grid was fitted"
+
+# capacitance from the netlist's MIM areas
+set netlist [file join $here cases model_netlist.spice]
+check mim_stage [near [mim_capacitance $netlist kahtra_cp_stage] [expr {(51.6 * 51.6 + 40 * 20) * 1.5e-15}] 1e-9] \
+    [mim_capacitance $netlist kahtra_cp_stage]
+check mim_one_cell_only [near [mim_capacitance $netlist kahtra_fbr] 8.4375e-12 1e-9] [mim_capacitance $netlist kahtra_fbr]
+check mim_missing_cell_fails [catch {mim_capacitance $netlist kahtra_clkgen}] "a missing cell gave a capacitance"
+check mim_no_capacitor_fails [catch {mim_capacitance $netlist kahtra_rosc}] "a cell without MIM gave a capacitance"
+
+# figures from a log
+set log [file join $here cases model_log.txt]
+check log_known [expr {[log_figure $log iout_ua] == 1.2345}] [log_figure $log iout_ua]
+check log_twice_fails [catch {log_figure $log twice_ua}] "a figure printed twice was read"
+check log_garbled_fails [catch {log_figure $log garbled_ua}] "a garbled figure was read"
+check log_missing_fails [catch {log_figure $log agree_pct}] "a missing figure was read"
+
+# decks: the corner's models and cells after the title, the bench's supplies dropped
+set root [file join $here cases deck_root]
+set target [file join [file dirname $here] build deck_case.sp]
+file mkdir [file dirname $target]
+bench_deck $root deck_case.sp $target /corner/header.spice /corner/cells.spice {".control" ".endc"}
+set channel [open $target]
+set lines [split [string trim [read $channel]] \n]
+close $channel
+check deck_title_first [string match "* deck case*" [lindex $lines 0]] [lindex $lines 0]
+check deck_corner_after_title [expr {[lrange $lines 1 2] eq {{.include /corner/header.spice} {.include /corner/cells.spice}}}] [lrange $lines 1 2]
+check deck_include_absolute [expr {[lindex $lines 3] eq ".include [file join $root spice kahtra_core.spice]"}] [lindex $lines 3]
+check deck_supplies_dropped [expr {[lindex $lines 4] eq ".param vout=1.0" && [lindex $lines 5] eq "r1 a 0 1k"}] [lrange $lines 4 5]
+check deck_extra_before_end [expr {[lrange $lines end-2 end] eq {.control .endc .end}}] [lrange $lines end-2 end]
+check deck_missing_fails [catch {bench_deck $root no_such.sp $target h n}] "a missing deck was written"
+
+finish
