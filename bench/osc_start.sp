@@ -1,5 +1,5 @@
 * kahtra osc_start: lowest dc rail at which the ring starts from rest
-.param vdd=0.55 vdd_t=1.2 vlev=0.40
+.param vdd=0.55 vdd_t=1.2 vlev=0.30
 
 * rail from rest through 500 ohm, 10 us rise
 vsup s 0 pwl 0 0 10u {vlev}
@@ -28,16 +28,18 @@ cosct OSC_T 0 10f
 .save v(RAIL) v(OSC)
 .tran 2n 100u 0 20n
 
-* vfull_v: the lowest source level on a 10 mV grid from 0.10 to 0.40 V at which the
+* vfull_v: the lowest source level on a 10 mV grid from 0.10 to 0.30 V at which the
 * ring, started from rest by the rising rail, completes five periods below 10 % and
 * above 90 % of the rail within 100 us of the rail's start. The source stands behind
 * 500 ohm, so the rail itself sits a little lower than the printed level.
-* Bisection on the grid index: 0.40 V must pass and 0.10 V must fail, else the search
-* stops there; a level that passes becomes the top, one that fails the bottom.
+* Bisection on the grid index: 0.30 V, the row's limit, must pass and 0.10 V must fail,
+* else the search stops there; a level that passes becomes the top, one that fails the
+* bottom. A ring that needs more than 0.30 V prints nothing, which fails the row as a
+* higher figure would, and the search skips the costliest run of a fast ring.
 .control
 let lo = 10
-let hi = 40
-let index = 40
+let hi = 30
+let index = 30
 let tested = 0
 let verdict = 0
 while 1
