@@ -47,7 +47,6 @@ bench_deck $root model_ring.sp ring.sp $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST
 spice ring
 
 # fits
-set t_hold 113e-6
 guarded "bridge fit" {
     lassign [bridge_grid [read_columns model_bridge.txt]] drop_cols drop_grid
 }
@@ -58,9 +57,10 @@ guarded "capacitance" {
 guarded "ring fit" {
     set periods [ring_periods [read_columns model_ring.txt]]
     set v_start [start_voltage $periods]
+    set k ""
     if {$v_start ne ""} {
-        set ring [ring_tables $periods $v_start 1.0]
-        set k [fit_k $periods $t_hold $c_fly $vout]
+        set ring [ring_tables $periods $v_start]
+        set k [fit_k $periods $c_fly $vout]
     }
 }
 
@@ -71,7 +71,7 @@ puts $channel "drop_cols $drop_cols"
 foreach point $drop_grid {
     puts $channel "drop [join $point]"
 }
-if {$v_start eq ""} {
+if {$v_start eq "" || $k eq ""} {
     puts $channel "no_start"
 } else {
     puts $channel "v_start $v_start"
@@ -103,6 +103,8 @@ puts "iout_100hz_ua = [format %.4g $iout_100hz]"
 puts "iout_20khz_ua = [format %.4g $iout_20khz]"
 if {$v_start eq ""} {
     puts "note: the ring never reached full swing on the ramp, so the model delivers nothing"
+} elseif {$k eq ""} {
+    puts "note: the pump delivered no current at the top of the ramp, so the model delivers nothing"
 } else {
     set top [lindex $ring end]
     puts "v_start_v = [format %.4g $v_start]"

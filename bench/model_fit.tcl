@@ -141,12 +141,12 @@ proc start_voltage {periods {count 5}} {
 }
 
 # ring frequency and quiescent current I_Q = I_RAIL - 5 I_OUT against the rail,
-# averaged in bins of the mean rail, from the start on and below the hold
-proc ring_tables {periods v_start t_hold {bin 0.01}} {
+# averaged in bins of the mean rail, from the start on
+proc ring_tables {periods v_start {bin 0.01}} {
     set bins [dict create]
     foreach record $periods {
         lassign $record start period mean irail iout full
-        if {!$full || $mean < $v_start || $start >= $t_hold} {
+        if {!$full || $mean < $v_start} {
             continue
         }
         set key [expr {int(floor($mean / $bin))}]
@@ -170,26 +170,39 @@ proc ring_tables {periods v_start t_hold {bin 0.01}} {
 }
 
 # k = R_OUT f C with R_OUT = (5 V_RAIL - V_OUT) / I_OUT, over the full-swing
-# periods of the hold at the top of the ramp
-proc fit_k {periods t_hold c_fly vout} {
-    set time 0.0
-    set weighted 0.0
+# periods within window of the highest mean rail, the hold at the top of the
+# ramp; empty when the pump delivers nothing there, as under a starved ring
+proc fit_k {periods c_fly vout {window 0.01}} {
+    set top ""
     foreach record $periods {
         lassign $record start period mean irail iout full
-        if {!$full || $start < $t_hold} {
+        if {$full && ($top eq "" || $mean > $top)} {
+            set top $mean
+        }
+    }
+    if {$top eq ""} {
+        error "no full-swing period"
+    }
+
+    # mean drive over mean current, times the mean frequency
+    set count 0
+    set time 0.0
+    set charge 0.0
+    set drive 0.0
+    foreach record $periods {
+        lassign $record start period mean irail iout full
+        if {!$full || $mean < $top - $window} {
             continue
         }
-        if {$iout <= 0} {
-            error "no output current in the hold at [format %.3f $mean] V"
-        }
-        set k [expr {(5.0 * $mean - $vout) / $iout / $period * $c_fly}]
+        incr count
         set time [expr {$time + $period}]
-        set weighted [expr {$weighted + $k * $period}]
+        set charge [expr {$charge + $iout * $period}]
+        set drive [expr {$drive + (5.0 * $mean - $vout) * $period}]
     }
-    if {$time == 0} {
-        error "no full-swing period in the hold"
+    if {$charge <= 0} {
+        return ""
     }
-    return [expr {$weighted / $time}]
+    return [expr {$drive / $charge * $count / $time * $c_fly}]
 }
 
 # bridge drop grid: drop = |v_h| - V_RAIL - 500 I at each dc level and load,

@@ -59,19 +59,21 @@ set records [list \
     [list 2e-6 0.5e-6 0.412 20e-6 2e-6 1] \
     [list 3e-6 0.5e-6 0.250 1e-6 0 1] \
     [list 9e-6 0.5e-6 0.415 20e-6 2e-6 1]]
-set table [ring_tables $records 0.28 5e-6]
+set table [ring_tables $records 0.28]
 check table_rows [expr {[llength $table] == 2}] $table
 lassign [lindex $table 0] v f iq
 check table_low_bin [expr {[near $v 0.303 0.001] && [near $f 1e6 0.001] && [near $iq 6e-6 0.001]}] "v $v f $f iq $iq"
 lassign [lindex $table 1] v f iq
-check table_high_bin [expr {[near $v 0.412 0.001] && [near $f 2e6 0.001] && [near $iq 10e-6 0.001]}] "v $v f $f iq $iq"
+check table_high_bin [expr {[near $v 0.4135 0.001] && [near $f 2e6 0.001] && [near $iq 10e-6 0.001]}] "v $v f $f iq $iq"
 
-# k = (5 V - V_OUT) / I_OUT * f * C: 1.5 V over 1 uA at 1 MHz with 8 pF is 12
-set hold [list [list 10e-6 1e-6 0.5 0 1e-6 1] [list 11e-6 1e-6 0.5 0 1e-6 1]]
-check k_known [near [fit_k $hold 9e-6 8e-12 1.0] 12.0 1e-6] [fit_k $hold 9e-6 8e-12 1.0]
-check k_faster_clock [near [fit_k [list [list 10e-6 0.5e-6 0.5 0 1e-6 1]] 9e-6 8e-12 1.0] 24.0 1e-6] "half the period"
-check k_no_hold_fails [catch {fit_k $hold 20e-6 8e-12 1.0}] "k without hold periods"
-check k_reverse_current_fails [catch {fit_k [list [list 10e-6 1e-6 0.5 0 -1e-6 1]] 9e-6 8e-12 1.0}] "k from a reverse current"
+# k = (5 V - V_OUT) / I_OUT * f * C: 1.5 V over 1 uA at 1 MHz with 8 pF is 12,
+# read over the periods within 10 mV of the highest rail
+set hold [list [list 8e-6 1e-6 0.45 0 0.5e-6 1] [list 10e-6 1e-6 0.5 0 1e-6 1] [list 11e-6 1e-6 0.5 0 1e-6 1]]
+check k_known [near [fit_k $hold 8e-12 1.0] 12.0 1e-6] [fit_k $hold 8e-12 1.0]
+check k_faster_clock [near [fit_k [list [list 10e-6 0.5e-6 0.5 0 1e-6 1]] 8e-12 1.0] 24.0 1e-6] "half the period"
+check k_top_only [near [fit_k [lreverse $hold] 8e-12 1.0] 12.0 1e-6] "order reversed"
+check k_no_full_period_fails [catch {fit_k [list [list 10e-6 1e-6 0.5 0 1e-6 0]] 8e-12 1.0}] "k without a full-swing period"
+check k_reverse_current_empty [expr {[fit_k [list [list 10e-6 1e-6 0.5 0 -1e-6 1]] 8e-12 1.0] eq ""}] "k from a reverse current"
 
 # bridge: drop = |v_h| - V_RAIL - 500 I
 lassign [bridge_grid $columns] loads grid
