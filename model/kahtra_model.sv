@@ -176,7 +176,7 @@ module kahtra_model #(
         // rail held on C_RAIL alone
         lo = -0.5;
         hi = previous + 1.0;
-        repeat (50) begin
+        repeat (36) begin
             mid = 0.5 * (lo + hi);
             if (c_rail * (mid - previous) / STEP + i_load(mid) > 0.0)
                 hi = mid;
@@ -192,7 +192,7 @@ module kahtra_model #(
         end else begin
             lo = 0.0;
             hi = h / R_SOURCE;
-            repeat (50) begin
+            repeat (36) begin
                 mid = 0.5 * (lo + hi);
                 if (c_rail * (v_follow(h, mid) - previous) / STEP - mid + i_load(v_follow(h, mid)) > 0.0)
                     lo = mid;
