@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist layout sim logic flow test unit signoff crossings plots clean
+.PHONY: all netlist layout sim logic flow test unit signoff crossings plots curves clean
 
 all: netlist layout
 
@@ -65,6 +65,12 @@ crossings: netlist layout
 plots: layout
 	$(PYTHON_EXE) doc/render_layout.py build/layout/kahtra_cp_stage.gds doc/kahtra_cp_stage.png
 	$(PYTHON_EXE) doc/render_layout.py build/layout/kahtra_clkgen.gds doc/kahtra_clkgen.png
+
+# datasheet curves, outside CI: the model bench at every corner, transistor runs at
+# tt and the model's sweeps (about 6 minutes on 8 cores)
+curves: netlist layout
+	command -v gnuplot >/dev/null || apt-get install -y -qq gnuplot-nox
+	tclsh doc/plots.tcl
 
 clean:
 	rm -rf build

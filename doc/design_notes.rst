@@ -477,3 +477,107 @@ window, ``cosim`` reads 106 counts against 107 reference edges at tt (the last O
 7 ns before the window closes) and 0 at slow_cold and fast_hot (signoff sim at the three
 corners). The error of one is the nature of the measurement and sits at the limit of one
 count; no fix.
+
+Model: the ring run stopped on a timestep
+-----------------------------------------
+
+The first ring run of the ``model`` bench, with a 20 ns largest step, stopped at 159 us
+with "Timestep too small", and one with 10 ns stopped at 78.7 us, right after a corner
+of the source's ramp. Cause: the clock edges and the ramp's corners together, at the
+largest step that ``osc_start`` uses. Fix: the ring run takes the 5 ns largest step of
+``halfcycle``, which ran clean at every corner (signoff sim). It costs about a third
+more time than 10 ns would.
+
+Model: the deck's own supply stood over the corner's
+----------------------------------------------------
+
+At slow_cold the first ring run ramped the rail to 0.6 V, not 0.55 V. Cause: the model
+bench wrote its decks with the corner's header first, and a deck's own
+``.param vdd=0.6`` after it won. signoff repeats the corner's parameters after a plain
+deck, but a command bench writes its decks itself. Fix: ``bench_deck`` in
+``bench/model_fit.tcl`` drops vdd and vdd_t from a deck's ``.param`` lines, so the
+header's stand; ``tests/test_model_fit.tcl`` checks it.
+
+Model: the rail ran through the ring's start
+--------------------------------------------
+
+The ring run first fed the rail through the bridge from a ramped harvester. At slow_cold
+the bridge passes almost nothing below about 0.35 V, so the rail stayed near 0 V and then
+rose at about 20 mV/us through the start region. The first full-swing period sat at a
+mean rail of 0.349 V, where ``osc_start`` finds 0.27 V (signoff sim, model at
+slow_cold). A first try with a slower first ramp segment gave the same figure. Fix: the
+rail is fed from a source behind 500 ohm that ramps at 3 mV/us from 0.15 to 0.40 V, with
+the bridge in place for C_RAIL and the harvester at rest across its inputs. V_START is
+now 0.267 V at slow_cold and 0.204 V at tt (signoff sim), near the ``osc_start``
+figures of 0.27 V and 0.17 V, which take the source level and give the ring 100 us at
+each.
+
+``osc_start`` and the first model run ground both AC pins through 500 ohm. The bridge's
+pMOS then conduct from the rail into the AC pins, with their gates at 0 V, so the rail
+carries that current too. At a 0.525 V source the rail sat 63 mV lower in the first
+model run (tt). In ``osc_start`` this makes the printed source level higher than the
+rail that the ring sees, so the figure errs on the safe side; the bench is kept as it
+is.
+
+Model: agreement at tt
+----------------------
+
+The model delivers 1.688 uA over the 20 kHz half-cycle at tt, against 1.523 uA from the
+transistors, 10.9 % high (signoff sim of ``model`` at tt). The limit is 15 %. The
+transistor half-cycle was read in 2.5 us windows against the model's output formula with
+an earlier tt fit (k = 6.92, against 6.89 now). The model agrees on the rising half
+(within 5 % from a 0.5 V rail up) and reads high on the falling half, by 0.3 to 0.45 uA below a
+0.45 V rail, and near the zero crossing the transistors pump backwards (about -0.04 uA)
+where the model still pumps forwards. One k fitted near the peak cannot follow the lower
+gain at a low rail that finding 10 names. No fix: the form of the model is the
+specification's.
+
+Osc_start: the search stops at the row's limit
+----------------------------------------------
+
+``osc_start`` ran 61 % of the CI run's CPU time, and its costliest run was the first,
+0.40 V, where a fast ring runs 100 us at full rate. The search now starts at 0.30 V, the
+row's limit. A ring that needs more prints nothing, which fails the row as a higher
+figure would.
+
+Leaf schematics redrawn
+-----------------------
+
+The five leaf schematics were redrawn with wires, signal from left to right and the
+supplies at the top and bottom, and the old and new netlists compared with netgen and the
+kit's setup file (``netgen -batch lvs`` on the two ``build/CELL.spice`` files).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - netgen
+     - Devices compared
+     - Netlist text, sch_path aside
+   * - ``kahtra_fbr``
+     - Circuits match uniquely, no property errors
+     - 5 (parallel MIM merged)
+     - the same lines
+   * - ``kahtra_rosc``
+     - Circuits match uniquely, no property errors
+     - 19 (the six wire-load capacitors are not compared)
+     - the same lines, in another order
+   * - ``kahtra_tmux``
+     - Circuits match uniquely, no property errors
+     - 25
+     - the same lines, in another order
+   * - ``kahtra_clkgen``
+     - Circuits match uniquely, no property errors
+     - 26
+     - the same lines
+   * - ``kahtra_cp_stage``
+     - Circuits match uniquely, no property errors
+     - 6 (parallel fingers merged)
+     - the same lines
+
+netgen prints "Circuits match uniquely" even when properties differ, and the kit's setup
+file drops as, ad, ps and pd and skips ``cparasitic``, so the text comparison is the
+proof for the junction areas and the wire-load estimates. Both drawn cells still pass
+LVS against their layouts (``signoff run ... --only lvs``). The three schematic faults
+were rewritten for the wired schematics as cut wires with the pin on VSS, and each
+patched netlist equals the one that the old patch gave.
