@@ -455,6 +455,17 @@ measured times.
      - none set
      - whole configuration 50 s
 
+The CI run of the whole specification, on 2026-12-22 after the model, logic and flow
+benches were added and ``osc_start`` searched no higher than 0.30 V, took 23 min 46 s
+wall and 103 CPU-minutes, with a ``make curves`` run sharing the cores for its first 22
+minutes, and every configuration ended in SIGNOFF PASS. Its runs, read the same way:
+``model`` 294 s at tt (with its own transistor halfcycle), 132 s at slow_cold and 338 s
+at fast_hot, against the plan's 3 min; ``flow`` 80 s against 8 min; ``logic`` 1 s;
+``osc_start`` 90 s at slow_cold, 142 s at tt and 336 s at fast_hot, down from 175 to
+537 s; ``cosim`` 664 s at fast_hot; ``halfcycle`` 193 s at fast_hot; and the five
+faults of ``signoff/kahtra.toml`` 285 s together. ``model`` is over the plan's budget
+at tt and fast_hot, where the ramped ring runs 116 us with a 5 ns largest step.
+
 Cosim: the window opened before the counter left reset
 ------------------------------------------------------
 
@@ -581,3 +592,15 @@ proof for the junction areas and the wire-load estimates. Both drawn cells still
 LVS against their layouts (``signoff run ... --only lvs``). The three schematic faults
 were rewritten for the wired schematics as cut wires with the pin on VSS, and each
 patched netlist equals the one that the old patch gave.
+
+Model: output against V_OUT
+---------------------------
+
+At tt the transistors deliver 1.73, 1.52 and 1.24 uA into 0.5, 1.0 and 1.5 V (extracted,
+the halfcycle sweep in ``make curves``), a slope of about -0.49 uA/V. The model, fitted
+at 1.0 V, gives 2.21, 1.69 and 1.11 uA (``make curves``), about -1.1 uA/V. The likely
+cause, which no run here isolates, is that the switches run in weak inversion and do
+not settle the plates within a phase (see "Leak: margin on the stage switches"), so the
+pump's output falls with V_OUT more slowly than that of a pump limited by its flying
+capacitors, which is the form the specification gives the model. No fix: the model is judged at 1.0 V, and the datasheet's curve shows the
+departure.

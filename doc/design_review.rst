@@ -9,8 +9,6 @@ first cut in the same document, which read the first cut's netlists, benches and
 ``halfcycle`` waveforms at tt, and findings 22 to 26 those of its review of the updated
 plan, which simulated nothing. Each finding gives the failing case, its severity,
 the fix taken into the design, and the test or run in this project that covers it.
-Where the covering part is not built yet, the row says so, and the part stands in
-``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -81,19 +79,25 @@ Where the covering part is not built yet, the row says so, and the part stands i
    * - 9
      - The model's bridge drop was never fitted.
      - Costs margin
-     - The model bench fits the rail against the input from a ``kahtra_fbr`` run.
-     - not built yet (model bench)
+     - The model bench fits the bridge's drop on a grid of dc harvester levels and rail
+       currents from a ``kahtra_fbr`` run at each corner.
+     - ``model`` at every corner (model_iout in the CI run), ``tests/test_model_fit.tcl``
    * - 10
      - Plate parasitics lower the open-circuit gain from 5 to about 4.7.
      - Can block ``model_agree``
-     - k is fitted near the rail's peak with C_RAIL and the 500 ohm in circuit.
-     - not built yet (model bench)
+     - k is fitted near the rail's peak with C_RAIL and the 500 ohm in circuit. The
+       model still reads 10.9 % high at tt, high on the falling half of the half-cycle
+       where the transistors' gain falls (design notes, "Model: agreement at tt").
+     - model_agree at tt (CI run)
    * - 11
      - Under the rhigh fault the start search may find no level, and a crash is no
        catch.
      - Blocks the fault check
-     - A ring that never starts gives I_OUT = 0 in the model.
-     - not built yet (model bench)
+     - A ring that never starts, or a pump that delivers nothing at the top of the ramp,
+       gives I_OUT = 0 in the model. Under the fault the ring starts late and slowly and
+       the model gives 0.154 uA at slow_cold (the CI run's faults check).
+     - ``[[fault]]`` rhigh_ten_times with fails = spec:model_iout_slow; ``no_start_gives_zero``
+       in ``tests/test_model.tcl``
    * - 12
      - Run time had no budget, and a full start search overruns CI.
      - Can block CI
@@ -104,8 +108,9 @@ Where the covering part is not built yet, the row says so, and the part stands i
      - The n-well to substrate diode is in neither the transistor model nor the
        extraction.
      - Minor
-     - It is to be estimated from the well areas in the datasheet.
-     - not built yet (datasheet)
+     - Estimated from the drawn well areas with the kit's n-well to substrate diode, at
+       fast_hot: about 18 pA for the four wells at 1.0 V, against 7.51 nA simulated.
+     - ``bench/nwell_leak.sp`` in ``make curves``; the datasheet
    * - 14
      - No bench selected the tester clock: every bench held TEST_EN low, and cosim
        compared the counter with OSC, ahead of the mux. A TCLK input tied to VSS, or a
@@ -155,18 +160,22 @@ Where the covering part is not built yet, the row says so, and the part stands i
    * - 19
      - The clock driver spends about 2 uW of its own, twice its budget.
      - Costs efficiency
-     - No row binds it; the model's I_Q and the datasheet's power table will record it.
-     - not built yet (model bench, datasheet)
+     - No row binds it. The model's I_Q is fitted against the rail at each corner, and
+       the datasheet gives the power by block at tt.
+     - ``model`` (I_Q fit); ``bench/power_blocks.sp`` in ``make curves``
    * - 20
      - The ring's duty cycle is about 60/40.
      - Minor
-     - None required; the datasheet will record the duty at each corner.
-     - not built yet (datasheet)
+     - None required. The datasheet gives the duty at each corner: CLK high 61 % at tt
+       and slow_cold and 68 % at fast_hot.
+     - ``bench/clock_duty.sp`` in ``make curves``
    * - 21
      - The leaf schematics are rows of devices joined by labels.
      - Minor
-     - To be redrawn with the netlist unchanged.
-     - not built yet (netgen comparison in the design notes)
+     - Each leaf cell redrawn with wires, signal from left to right and the supplies
+       at the top and bottom; netgen and a text comparison show every netlist unchanged.
+     - the netlist comparison in the design notes ("Leaf schematics redrawn"); LVS of
+       the two drawn cells
    * - 22
      - Once drawn, ``leak`` simulates the extracted stage, which the schematic-only
        pMOS-bulk patch never touched.
@@ -188,13 +197,17 @@ Where the covering part is not built yet, the row says so, and the part stands i
        and the drawn blocks, and the faults rerun the longest bench at every corner.
      - Costs margin
      - The two cosim faults target ``cosim_count_slow`` (slow_cold alone); cosim's
-       rail is set by one fixed level with no second pass.
+       rail is set by one fixed level with no second pass. The rhigh fault targets
+       ``model_iout_slow`` (slow_cold alone), the model fits f, V_START and I_Q from one
+       ramped ring run, and ``osc_start`` searches no higher than the row's 0.30 V.
      - the CI log's times in the design notes
    * - 25
      - The model's k was defined as R_OUT itself.
      - Fails the model rows as written
-     - k = R_OUT·f·C, with the rail read as its mean over whole clock periods.
-     - not built yet (model bench)
+     - k = R_OUT·f·C, with the rail read as its mean over whole clock periods in every
+       fit and in the model.
+     - ``model`` at every corner, model_agree at tt (CI run); ``k_known`` in
+       ``tests/test_model_fit.tcl``
    * - 26
      - Nothing failed if the gap's repair was left undone.
      - Minor

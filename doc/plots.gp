@@ -4,21 +4,21 @@ set grid
 set key top left
 
 set output out.'/curve_halfcycle.png'
-set title 'Rail and output current over one half-cycle, tt, 20 kHz, V_OUT = 1.0 V (transistors)'
+set title 'Rail and output current, the two half-cycles of the halfcycle run, tt, V_{OUT} = 1.0 V (transistors)'
 set xlabel 'time (us)'
 set ylabel 'rail (V)'
 set y2label 'output current (uA)'
 set ytics nomirror
 set y2tics
-plot data.'/halfcycle_wave.dat' using ($1*1e6):2 with lines lw 1 title 'V_RAIL', \
-     '' using ($1*1e6):3 axes x1y2 with lines lw 1 title 'I_OUT'
+plot data.'/halfcycle_wave.dat' using ($1*1e6):2 with lines lw 1 title 'V_{RAIL}', \
+     '' using ($1*1e6):3 axes x1y2 with lines lw 1 title 'I_{OUT}'
 unset y2label
 unset y2tics
 set ytics mirror
 
 set output out.'/curve_iout_vout.png'
-set title 'Output current against V_OUT, 20 kHz half-cycle'
-set xlabel 'V_OUT (V)'
+set title 'Output current against V_{OUT}, 20 kHz half-cycle'
+set xlabel 'V_{OUT} (V)'
 set ylabel 'output current (uA)'
 set key top right
 plot data.'/iout_vout_tt.dat' with linespoints title 'tt, 0.6 V (model)', \
@@ -27,7 +27,7 @@ plot data.'/iout_vout_tt.dat' with linespoints title 'tt, 0.6 V (model)', \
      data.'/iout_vout_transistor.dat' with points pt 7 ps 1.5 title 'tt, 0.6 V (transistors)'
 
 set output out.'/curve_iout_amplitude.png'
-set title 'Output current against harvester amplitude, tt, 20 kHz, V_OUT = 1.0 V (model)'
+set title 'Output current against harvester amplitude, tt, 20 kHz, V_{OUT} = 1.0 V (model)'
 set xlabel 'amplitude (V)'
 set ylabel 'output current (uA)'
 set key top left

@@ -25,10 +25,11 @@ Every figure below was made by the CI run `.ci/run` of this tree on a fresh clon
 whole-circuit runs (`signoff/kahtra.toml`) `kahtra_cp_stage` and `kahtra_clkgen` are
 simulated from their extracted layouts (capacitance only), and `kahtra_fbr`,
 `kahtra_rosc` and `kahtra_tmux` from their schematics, as the run's notes say. The two
-drawn blocks' own rows are on their extracted netlists alone. The verdict of
-`signoff/kahtra.toml` is SIGNOFF OPEN, because the model, logic and flow rows are not
-built yet and stand in `signoff/pending`; the two block configurations end in SIGNOFF
-PASS.
+drawn blocks' own rows are on their extracted netlists alone. The model rows come
+from the real-number model (`model/kahtra_model.sv`), fitted at each corner by the
+`model` bench from runs of the same netlists. All three configurations end in SIGNOFF
+PASS, and `signoff/pending` is empty. The run took 23 min 46 s wall and 103 CPU-minutes
+on 8 cores.
 
 | Row | Limit | Corner | Figure | Bench | Status |
 |---|---|---|---|---|---|
@@ -42,9 +43,13 @@ PASS.
 | cosim_count | at most 1 count | every corner | 1 at tt (0 slow_cold, 0 fast_hot) | cosim | met |
 | efficiency (stretch) | at least 15 % | tt | 25.4 % | halfcycle | met |
 | iout_1v5 (stretch) | at least 1.0 uA | tt | 1.24 uA | halfcycle | met |
-| model_iout, model_agree | | | not built yet | model | pending |
-| logic_bench, logic_reset | | | not built yet | logic | pending |
-| flow_violations, flow_setup, flow_hold | | | not built yet | flow | pending |
+| model_iout | at least 0.2 uA | every corner | 0.634 uA at slow_cold (1.67 tt, 4.21 fast_hot) | model | met (model) |
+| model_agree | at most 15 % | tt | 10.9 % (model 1.688 uA, transistors 1.523 uA) | model | met |
+| logic_bench | no failed check | RTL | 0 of 1127 checks | logic | met |
+| logic_reset | no unknown bit | RTL | 0 | logic | met |
+| flow_violations | none | slow and fast Liberty | 0 | flow | met |
+| flow_setup | at least 0 ns | slow and fast Liberty, 5 % derate | 3.95 ns | flow | met |
+| flow_hold | at least 0 ns | slow and fast Liberty, 5 % derate | 0.11 ns | flow | met |
 
 Own rows, beside the specification's:
 
@@ -54,16 +59,26 @@ Own rows, beside the specification's:
 | reverse_share | at most 5 % | tt | 4.27 % | halfcycle | met |
 | cosim_rail | 0.47 to 0.53 V | every corner | 0.488 to 0.514 V | cosim | met |
 | cosim_count_slow | at most 1 count | slow_cold | 0 | cosim | met |
+| model_iout_slow | at least 0.2 uA | slow_cold | 0.634 uA | model | met (model) |
 | stage_leak | at most 10 nA | every corner | 7.05 nA at fast_hot (0.27 tt, 0.022 slow_cold) | stage_leak, extracted stage alone | met |
 | clk_gap | above 0 ns | every corner | 1.32 ns at fast_hot (2.60 tt, 6.50 slow_cold) | clkgen_gap, extracted driver with four extracted stages | met |
 
 The leak at fast_hot, the plan's 10 nA target at the nominal sample, is met on the
 extracted stages. The drawn blocks are KLayout DRC clean and netgen LVS clean. The runs
-catch the four planted faults: the stage pMOS bulk on VSS in the schematic and the
-layout (spec:leak), the missing n-well tap contact (lvs of `kahtra_cp_stage`), and the
+catch the six planted faults: the stage pMOS bulk on VSS in the schematic and the
+layout (spec:leak), the missing n-well tap contact (lvs of `kahtra_cp_stage`), the
 level shifter's input cut and the test mux's TCLK input tied to VSS (spec:cosim_count_slow,
-through the bench's test phase). Each block's shortest bench was also run at the
-crossings of the specification's ranges; the table is in `doc/design_notes.rst`.
+through the bench's test phase), the ring's bias rhigh ten times too long
+(spec:model_iout_slow, which the model gives 0.154 uA at slow_cold), and the counter's
+window edge detector on the first synchroniser flop (spec:logic_bench). Each block's
+shortest bench was also run at the crossings of the specification's ranges; the table is
+in `doc/design_notes.rst`. The datasheet is `doc/datasheet.rst`, with its curves drawn
+by `make curves`.
+
+| Curve | |
+|---|---|
+| ![half-cycle](doc/curve_halfcycle.png) | Rail and output current over the two half-cycles of `halfcycle` at tt (extracted, `make curves`) |
+| ![output against V_OUT](doc/curve_iout_vout.png) | Output current against V_OUT at three corners (model), with the transistor figures at tt (`make curves`) |
 
 ## Blocks
 
@@ -109,6 +124,11 @@ calls `make test`, which netlists, draws the layouts, runs the tests of the proj
 measurement code (`tests/`), runs `signoff run` on `signoff/kahtra_cp_stage.toml`,
 `signoff/kahtra_clkgen.toml` and `signoff/kahtra.toml` in turn, and prints the pending
 list. `make flow` runs the counter through the stock OpenROAD flow in `build/flow` and
-prints its violations and worst setup and hold slack. `make crossings` runs each
+prints its violations and worst setup and hold slack, and `make logic` runs the
+counter's testbench and reset test in Icarus. `make curves` runs the model bench at the
+three corners, the transistor runs at tt that the datasheet cites (the half-cycle, the
+output sweep, the clock duty at each corner, the power by block and the n-well
+estimate) and the model's sweeps, and draws the datasheet's curves with gnuplot (22
+minutes wall on 8 cores beside a CI run, outside CI). `make crossings` runs each
 block's shortest bench at the crossings of the specification's ranges and writes its
 table into `doc/design_notes.rst` (about 15 minutes on 8 cores, outside CI).
