@@ -28,8 +28,9 @@ simulated from their extracted layouts (capacitance only), and `kahtra_fbr`,
 drawn blocks' own rows are on their extracted netlists alone. The model rows come
 from the real-number model (`model/kahtra_model.sv`), fitted at each corner by the
 `model` bench from runs of the same netlists. All three configurations end in SIGNOFF
-PASS, and `signoff/pending` is empty. The run took 23 min 46 s wall and 103 CPU-minutes
-on 8 cores.
+PASS. The run took 23 min 46 s wall and 103 CPU-minutes on 8 cores. Its pending list
+held one row, the datasheet, which came after the run with this README's figures; the
+list is now empty.
 
 | Row | Limit | Corner | Figure | Bench | Status |
 |---|---|---|---|---|---|
