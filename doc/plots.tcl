@@ -99,32 +99,24 @@ bench_deck $root halfcycle.sp $out/halfcycle_wave.sp $folder/header.spice $folde
 set env(SPICE_USERINIT_DIR) [file join $root build plots model spice]
 run ngspice -b $out/halfcycle_wave.sp -o $out/halfcycle_wave.log
 
-# n-well to substrate leakage of the stage wells at fast_hot, beside the simulated leak
-set folder [file join $root build plots model spec model fast_hot]
-bench_deck $root nwell_leak.sp $out/nwell_leak.sp $folder/header.spice $folder/cells.spice
-run ngspice -b $out/nwell_leak.sp -o $out/nwell_leak.log
-set channel [open $out/nwell_leak.log]
-set text [read $channel]
-close $channel
-if {![regexp -line {^nwell_pa = (\S+)$} $text -> nwell]} {
-    puts stderr "plots: no nwell_pa in $out/nwell_leak.log"
-    exit 1
-}
-puts "nwell_pa = $nwell"
-
-# clock duty at each corner, and the power by block at tt, on transistors
+# figures of a transistor run, each read once from its log by the model bench's reader
 proc printed {log names} {
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
     foreach name $names {
-        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
-            puts stderr "plots: no $name in $log"
+        if {[catch {log_figure $log $name} value]} {
+            puts stderr "plots: $value"
             exit 1
         }
         puts "$name = $value"
     }
 }
+
+# n-well to substrate leakage of the stage wells at fast_hot, beside the simulated leak
+set folder [file join $root build plots model spec model fast_hot]
+bench_deck $root nwell_leak.sp $out/nwell_leak.sp $folder/header.spice $folder/cells.spice
+run ngspice -b $out/nwell_leak.sp -o $out/nwell_leak.log
+printed $out/nwell_leak.log nwell_pa
+
+# clock duty at each corner, and the power by block at tt, on transistors
 foreach corner $corners {
     set folder [file join $root build plots model spec model $corner]
     bench_deck $root clock_duty.sp $out/clock_duty_$corner.sp $folder/header.spice $folder/cells.spice
