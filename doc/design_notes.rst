@@ -543,6 +543,18 @@ where the model still pumps forwards. One k fitted near the peak cannot follow t
 gain at a low rail that finding 10 names. No fix: the form of the model is the
 specification's.
 
+Model: the rhigh fault crashed the k fit
+---------------------------------------
+
+Under the rhigh fault the first ``model`` bench exited with "no full-swing period in the
+hold" at slow_cold (signoff sim on a patched copy), and signoff never counts a crash as
+a catch. Cause: k was read only from periods that began in the last 3 us of the ramp,
+and the starved ring's period was longer than that. Fix: k is read over the full-swing
+periods within 10 mV of the highest mean rail of the run, and a pump that delivers no
+current there gives the model no output. The fault now reads 0.154 uA at slow_cold and
+fails ``model_iout_slow`` (CI run); ``k_top_only`` and ``k_reverse_current_empty`` in
+``tests/test_model_fit.tcl`` cover the new reading.
+
 Osc_start: the search stops at the row's limit
 ----------------------------------------------
 
