@@ -26,12 +26,16 @@ rtclk TCLK 0 1k
 cosct OSC_T 0 10f
 
 .save v(RAIL) v(OSC)
-.tran 2n 100u 0 20n
+.tran 2n 90u 0 20n
 
 * vfull_v: the lowest source level on a 10 mV grid from 0.10 to 0.30 V at which the
-* ring, started from rest by the rising rail, completes five periods below 10 % and
-* above 90 % of the rail within 100 us of the rail's start. The source stands behind
+* ring, started from rest by the rising rail, completes three periods below 10 % and
+* above 90 % of the rail within 90 us of the rail's start. The source stands behind
 * 500 ohm, so the rail itself sits a little lower than the printed level.
+* fosc_mhz is the ring's rate at that level over the same three periods.
+* The window also sets a rate floor. The fourth fall comes about 4.1 periods after
+* the rail's 10 us rise, so a ring slower than about 51 kHz fails. At slow_cold the
+* ring runs at 45 kHz at 0.25 V, 59 kHz at 0.26 V and 79 kHz at 0.27 V.
 * Bisection on the grid index: 0.30 V, the row's limit, must pass and 0.10 V must fail,
 * else the search stops there; a level that passes becomes the top, one that fails the
 * bottom. A ring that needs more than 0.30 V prints nothing, which fails the row as a
@@ -42,18 +46,26 @@ let hi = 30
 let index = 30
 let tested = 0
 let verdict = 0
+let fosc = 0
 while 1
   let level = index / 100
   alterparam vlev = $&level
   reset
   run
-  meas tran vrail avg v(RAIL) from=90u to=100u
+  meas tran vrail avg v(RAIL) from=80u to=90u
+  let thi_first = 0
   let thi = 1
   let tlo = 1
-  meas tran thi when v(OSC)='0.9*vrail' rise=6
-  meas tran tlo when v(OSC)='0.1*vrail' fall=6
-  let pass = (thi lt 100u) & (tlo lt 100u)
-  echo "level $&level V: rail $&vrail V, sixth rise $&thi s, sixth fall $&tlo s, pass $&pass"
+  meas tran thi_first when v(OSC)='0.9*vrail' rise=1
+  meas tran thi when v(OSC)='0.9*vrail' rise=4
+  meas tran tlo when v(OSC)='0.1*vrail' fall=4
+  let pass = (thi lt 90u) & (tlo lt 90u)
+  let rate = 0
+  if pass
+    let rate = 3e-6 / (thi - thi_first)
+    let fosc = rate
+  end
+  echo "level $&level V: rail $&vrail V, fourth rise $&thi s, fourth fall $&tlo s, rate $&rate MHz, pass $&pass"
   let tested = tested + 1
   if tested eq 1
     if pass eq 0
@@ -83,6 +95,7 @@ end
 if verdict gt 0
   let vfull = verdict / 100
   echo "vfull_v = $&vfull"
+  echo "fosc_mhz = $&fosc"
 end
 .endc
 .end

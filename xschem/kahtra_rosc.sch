@@ -83,7 +83,6 @@ N 1340 400 1820 400 {lab=NB}
 N 2340 0 2340 -30 {lab=RAIL}
 N 2340 -30 2340 -50 {lab=RAIL}
 N 2340 160 2400 160 {lab=VSS}
-N 2340 280 2340 310 {lab=VSS}
 N 2340 310 2340 330 {lab=VSS}
 N 2300 0 2300 80 {lab=N4}
 N 2300 80 2300 160 {lab=N4}
@@ -93,10 +92,7 @@ N 2340 80 2560 80 {lab=N5}
 N 2560 80 2660 80 {lab=N5}
 N 2660 80 2740 80 {lab=N5}
 N 2740 80 2780 80 {lab=N5}
-N 2340 190 2340 230 {lab=T5}
-N 2340 230 2340 250 {lab=T5}
-N 2300 400 2300 280 {lab=NB}
-N 1820 400 2300 400 {lab=NB}
+N 2340 190 2340 310 {lab=VSS}
 N 2740 80 2740 -140 {lab=N5}
 N 2740 -140 340 -140 {lab=N5}
 N 340 -140 340 80 {lab=N5}
@@ -114,8 +110,9 @@ N 3140 80 3260 80 {lab=OSC}
 C {iopin.sym} 60 -50 0 1 {name=p0 lab=RAIL}
 C {opin.sym} 3260 80 0 0 {name=p1 lab=OSC}
 C {iopin.sym} 60 360 0 1 {name=p2 lab=VSS}
-C {sg13g2_pr/rhigh.sym} 180 160 0 1 {name=R1 w=0.5u l=1400u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-T {2.8 kohm/um: about 75 nA at a 0.55 V rail, 1.7 MHz} -200 135 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 180 160 0 1 {name=R1 w=0.5u l=2000u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {2000 um for about 59 nA at a 0.55 V rail (tt), long enough
+to hold the period near 550 ns with stage 5 unstarved} -200 135 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 280 0 1 {name=M1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -208,10 +205,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2320 160 0 0 {name=MN5 l=1u w=1u ng=1 m=1 model=s
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 T {switch, mid length} 2440 155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2320 280 0 0 {name=MS5 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-T {starving tail, copies the bias 1:1} 2440 275 0 0 0.2 0.2 {}
+T {no starving tail, so each half period holds two slow falls
+and the duty stays near 50 %} 2440 275 0 0 0.2 0.2 {}
 C {vdd.sym} 2340 -50 0 0 {name=l17 lab=RAIL global=false}
 C {gnd.sym} 2400 160 0 0 {name=l18 lab=VSS global=false}
 C {gnd.sym} 2340 330 0 0 {name=l19 lab=VSS global=false}
@@ -219,7 +214,6 @@ C {lab_wire.sym} 2560 80 0 0 {name=l104 lab=N5}
 C {sg13g2_pr/cap_cpara.sym} 2660 110 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
 T {stage wire estimate} 2640 95 0 1 0.2 0.2 {}
 C {gnd.sym} 2660 140 0 0 {name=l20 lab=VSS global=false}
-C {lab_wire.sym} 2340 230 0 0 {name=l114 lab=T5}
 C {lab_wire.sym} 320 400 0 0 {name=l120 lab=NB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MP6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
