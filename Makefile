@@ -1,6 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
-CELLS := kahtra_fbr kahtra_rosc kahtra_tmux kahtra_clkgen kahtra_cp_stage
+CELLS := kahtra_fbr kahtra_rosc kahtra_lockout kahtra_tmux kahtra_clkgen kahtra_cp_stage
 DRAWN := kahtra_cp_stage kahtra_clkgen
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

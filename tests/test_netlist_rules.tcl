@@ -3,7 +3,7 @@
 # which the kit's PSP model gave a dead device in a first clock driver (design notes)
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests check.tcl]
-set cells {kahtra_fbr kahtra_rosc kahtra_tmux kahtra_clkgen kahtra_cp_stage}
+set cells {kahtra_fbr kahtra_rosc kahtra_lockout kahtra_tmux kahtra_clkgen kahtra_cp_stage}
 
 proc si {value} {
     set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
