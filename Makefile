@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist layout sim logic flow test unit signoff crossings plots curves clean
+.PHONY: all netlist layout sim logic flow test unit signoff crossings plots curves sweep clean
 
 all: netlist layout
 
@@ -71,6 +71,12 @@ plots: layout
 curves: netlist layout
 	command -v gnuplot >/dev/null || apt-get install -y -qq gnuplot-nox
 	tclsh doc/plots.tcl
+
+# the model's harvester-frequency sweep at tt, outside CI: the model bench's fit,
+# then the model from 10 Hz to 100 kHz (about 18 minutes)
+sweep: netlist layout
+	command -v gnuplot >/dev/null || apt-get install -y -qq gnuplot-nox
+	tclsh doc/sweep.tcl
 
 clean:
 	rm -rf build

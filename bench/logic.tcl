@@ -103,7 +103,7 @@ proc simulate {folder top} {
     set program [file join $folder $top.vvp]
     set log [file join $folder $top.log]
     file delete -force $program $log
-    set sources [list [file join $root bench $top.sv] [file join $root rtl kahtra_counter.sv]]
+    set sources [list [file join $root rtl $top.sv] [file join $root rtl kahtra_counter.sv]]
     if {[catch {exec iverilog -g2012 -o $program {*}$sources 2>@1} output]} {
         fail "compiling $top failed: $output"
     }

@@ -506,7 +506,7 @@ At slow_cold the first ring run ramped the rail to 0.6 V, not 0.55 V. Cause: the
 bench wrote its decks with the corner's header first, and a deck's own
 ``.param vdd=0.6`` after it won. signoff repeats the corner's parameters after a plain
 deck, but a command bench writes its decks itself. Fix: ``bench_deck`` in
-``bench/model_fit.tcl`` drops vdd and vdd_t from a deck's ``.param`` lines, so the
+``model/model_fit.tcl`` drops vdd and vdd_t from a deck's ``.param`` lines, so the
 header's stand; ``tests/test_model_fit.tcl`` checks it.
 
 Model: the rail ran through the ring's start

@@ -3,7 +3,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
-source [file join $root bench model_fit.tcl]
+source [file join $root model model_fit.tcl]
 set config signoff/kahtra.toml
 set corners {tt slow_cold fast_hot}
 set out [file join $root build plots]
@@ -93,7 +93,7 @@ close $channel
 
 # rail and output current over the half-cycle at tt, on transistors
 set folder [file join $root build plots model spec model tt]
-bench_deck $root halfcycle.sp $out/halfcycle_wave.sp $folder/header.spice $folder/cells.spice [list \
+bench_deck $root bench/halfcycle.sp $out/halfcycle_wave.sp $folder/header.spice $folder/cells.spice [list \
     ".control" "run" "let vrail = v(xcore.rail)" "let iout = i(vout) * 1e6" "linearize vrail iout" \
     "set wr_singlescale" "wrdata $out/halfcycle_wave.dat vrail iout" ".endc"]
 set env(SPICE_USERINIT_DIR) [file join $root build plots model spice]
@@ -112,20 +112,20 @@ proc printed {log names} {
 
 # n-well to substrate leakage of the stage wells at fast_hot, beside the simulated leak
 set folder [file join $root build plots model spec model fast_hot]
-bench_deck $root nwell_leak.sp $out/nwell_leak.sp $folder/header.spice $folder/cells.spice
+bench_deck $root bench/nwell_leak.sp $out/nwell_leak.sp $folder/header.spice $folder/cells.spice
 run ngspice -b $out/nwell_leak.sp -o $out/nwell_leak.log
 printed $out/nwell_leak.log nwell_pa
 
 # clock duty at each corner, and the power by block at tt, on transistors
 foreach corner $corners {
     set folder [file join $root build plots model spec model $corner]
-    bench_deck $root clock_duty.sp $out/clock_duty_$corner.sp $folder/header.spice $folder/cells.spice
+    bench_deck $root bench/clock_duty.sp $out/clock_duty_$corner.sp $folder/header.spice $folder/cells.spice
     run ngspice -b $out/clock_duty_$corner.sp -o $out/clock_duty_$corner.log
     puts "clock duty at $corner:"
     printed $out/clock_duty_$corner.log {vrail period_ns osc_duty_pct clk_high_ns clkb_high_ns clk_duty_pct clkb_duty_pct}
 }
 set folder [file join $root build plots model spec model tt]
-bench_deck $root power_blocks.sp $out/power_blocks.sp $folder/header.spice $folder/cells.spice
+bench_deck $root bench/power_blocks.sp $out/power_blocks.sp $folder/header.spice $folder/cells.spice
 run ngspice -b $out/power_blocks.sp -o $out/power_blocks.log
 puts "power by block at tt:"
 printed $out/power_blocks.log {pin_uw rosc_uw tmux_uw clkgen_uw stage1_uw fbr_uw pout_uw}

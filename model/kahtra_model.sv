@@ -2,7 +2,7 @@
 
 // Real-number model of the pump fed by the harvester through the bridge. Every
 // quantity is a mean over whole clock periods, so the rail has no edge dips.
-// The fit file holds the parameters of one corner, as written by bench/model.tcl.
+// The fit file holds the parameters of one corner, as written by model/model.tcl.
 module kahtra_model #(
     parameter string FIT = "fit.txt",
     parameter real   STEP = 50e-9
@@ -19,20 +19,21 @@ module kahtra_model #(
 
     // fitted at the corner
     real v_start;
-    real k;
+    real n_off;
     real c_fly;
     real c_rail;
     localparam int RING = 0;
     localparam int QUIESCENT = 1;
+    localparam int K = 2;
     localparam int ROWS = 256;
-    real table_x[2][ROWS];
-    real table_y[2][ROWS];
-    int  table_size[2];
+    real table_x[3][ROWS];
+    real table_y[3][ROWS];
+    int  table_size[3];
     real drop_h[$], drop_i[$], drop_v[$];
     int  drop_rows, drop_cols;
     bit  ring_starts;
 
-    // piecewise-linear lookup in table 0 (ring) or 1 (quiescent), held flat beyond the ends
+    // piecewise-linear lookup in one table, held flat beyond its ends
     function automatic real lookup(int which, real at);
         int n = table_size[which];
         if (at <= table_x[which][0])
@@ -49,14 +50,19 @@ module kahtra_model #(
         return lookup(RING, v);
     endfunction
 
-    // R_OUT = k / (f C)
+    // R_OUT = k(V_RAIL) / (f C)
     function automatic real r_out(real v);
-        return k / (f_ring(v) * c_fly);
+        return lookup(K, v) / (f_ring(v) * c_fly);
     endfunction
 
-    // I_OUT = (5 V_RAIL - V_OUT) / R_OUT above the start voltage
+    // the lockout stops the clock driver below V_OUT / N_OFF; the ring runs on
+    function automatic bit pumping(real v);
+        return ring_starts && v > v_start && v >= v_out / n_off;
+    endfunction
+
+    // I_OUT = (5 V_RAIL - V_OUT) / R_OUT while the pump runs
     function automatic real i_pump(real v);
-        if (!ring_starts || v <= v_start)
+        if (!pumping(v))
             return 0.0;
         return (5.0 * v - v_out) / r_out(v);
     endfunction
@@ -119,8 +125,9 @@ module kahtra_model #(
         ring_starts = 0;
         table_size[RING] = 0;
         table_size[QUIESCENT] = 0;
+        table_size[K] = 0;
         v_start = 0.0;
-        k = 0.0;
+        n_off = 0.0;
         c_fly = 0.0;
         c_rail = 0.0;
         drop_rows = 0;
@@ -135,7 +142,8 @@ module kahtra_model #(
             case (key)
                 "v_start":  begin n = $fscanf(fd, "%f\n", v_start); ring_starts = 1; end
                 "no_start": n = 1;
-                "k":        n = $fscanf(fd, "%f\n", k);
+                "lockout_off": n = $fscanf(fd, "%f\n", n_off);
+                "k":        begin n = $fscanf(fd, "%f %f\n", a, b); add_point(K, a, b); n = n - 1; end
                 "c_fly":    n = $fscanf(fd, "%f\n", c_fly);
                 "c_rail":   n = $fscanf(fd, "%f\n", c_rail);
                 "drop_cols": n = $fscanf(fd, "%d\n", drop_cols);
@@ -151,8 +159,12 @@ module kahtra_model #(
         if (c_rail <= 0.0 || drop_cols < 2 || drop_h.size() % drop_cols != 0)
             $fatal(1, "model: bridge fit missing in %s", FIT);
         drop_rows = drop_h.size() / drop_cols;
-        if (ring_starts && (k <= 0.0 || c_fly <= 0.0 || table_size[RING] < 2 || table_size[QUIESCENT] < 2))
+        if (ring_starts && (n_off <= 0.0 || c_fly <= 0.0 || table_size[K] < 1
+                || table_size[RING] < 2 || table_size[QUIESCENT] < 2))
             $fatal(1, "model: ring fit missing in %s", FIT);
+        for (int i = 0; i < table_size[K]; i++)
+            if (!(table_y[K][i] > 0.0) || (i > 0 && table_x[K][i] <= table_x[K][i - 1]))
+                $fatal(1, "model: k table in %s is not positive and rising in the rail", FIT);
     end
 
     // backward Euler on C_RAIL: C (V - V_prev) / dt = I_BRIDGE - I_RAIL(V)

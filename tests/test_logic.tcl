@@ -73,9 +73,9 @@ foreach {name source} {
     set copy [file join $work $name]
     file mkdir [file join $copy bench] [file join $copy rtl]
     file copy $script [file join $copy bench logic.tcl]
-    file copy [file join $root bench counter_reset_tb.sv] [file join $copy bench]
+    file copy [file join $root rtl counter_reset_tb.sv] [file join $copy rtl]
     file copy [file join $root rtl kahtra_counter.sv] [file join $copy rtl]
-    file copy [file join $cases $source] [file join $copy bench counter_tb.sv]
+    file copy [file join $cases $source] [file join $copy rtl counter_tb.sv]
     set env(SIGNOFF_DIR) [file join $copy run]
     set status [catch {exec tclsh [file join $copy bench logic.tcl] 2>@1} output]
     expect_failure $name $output $status

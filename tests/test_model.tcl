@@ -2,7 +2,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here check.tcl]
-source [file join $root bench model_fit.tcl]
+source [file join $root model model_fit.tcl]
 
 set work [file join $root build model_test]
 file delete -force $work
@@ -35,6 +35,18 @@ check twice_the_clock [expr {abs($iout - 4e-6) < 0.01 * 4e-6}] "iout_ua $iout"
 set peak [log_figure [model_run model_fit_known.txt 0.6 1.0] rail_peak_v]
 check rail_holds_the_peak [expr {abs($peak - 0.6) < 0.002}] "rail_peak_v $peak"
 
+# k against the rail: interpolated between its points, held below the lowest
+set iout [log_figure [model_run model_fit_k_table.txt 0.6 1.0] iout_ua]
+check k_interpolated [expr {abs($iout - 2e-6 / 1.5) < 0.01 * 2e-6 / 1.5}] "iout_ua $iout"
+set iout [log_figure [model_run model_fit_k_table.txt 0.45 1.0] iout_ua]
+check k_held_below_lowest_point [expr {abs($iout - 1.25e-6) < 0.01 * 1.25e-6}] "iout_ua $iout"
+
+# the lockout at V_OUT / 2 stops the pump on a 0.45 V rail, not on a 0.6 V one
+set iout [log_figure [model_run model_fit_lockout.txt 0.45 1.0] iout_ua]
+check lockout_stops_the_pump [expr {$iout == 0}] "iout_ua $iout"
+set iout [log_figure [model_run model_fit_lockout.txt 0.6 1.0] iout_ua]
+check lockout_lets_it_run [expr {abs($iout - 2e-6) < 0.01 * 2e-6}] "iout_ua $iout"
+
 # a ring that never starts delivers nothing
 set iout [log_figure [model_run model_fit_nostart.txt 0.6 1.0] iout_ua]
 check no_start_gives_zero [expr {$iout == 0}] "iout_ua $iout"
@@ -42,6 +54,8 @@ check no_start_gives_zero [expr {$iout == 0}] "iout_ua $iout"
 # broken fits stop the model
 check garbled_fit_fails [catch {model_run model_fit_garbled.txt 0.6 1.0}] "a garbled fit ran"
 check fit_without_bridge_fails [catch {model_run model_fit_nobridge.txt 0.6 1.0}] "a fit without the bridge ran"
+check negative_k_fails [catch {model_run model_fit_negative_k.txt 0.6 1.0}] "a k table with a negative point ran"
+check fit_without_lockout_fails [catch {model_run model_fit_nolockout.txt 0.6 1.0}] "a fit without the lockout ran"
 check missing_fit_fails [catch {
     file delete [file join $work fit.txt]
     cd $work

@@ -1,10 +1,10 @@
-# tests of bench/model_fit.tcl on written runs with known answers
+# tests of model/model_fit.tcl on written runs with known answers
 set here [file dirname [file normalize [info script]]]
 source [file join $here check.tcl]
-source [file join [file dirname $here] bench model_fit.tcl]
+source [file join [file dirname $here] model model_fit.tcl]
 
 proc near {a b tolerance} {
-    expr {abs($a - $b) <= $tolerance * abs($b)}
+    expr {[string is double -strict $a] && abs($a - $b) <= $tolerance * abs($b)}
 }
 
 # columns, appended runs and their repeated headers
@@ -66,14 +66,70 @@ check table_low_bin [expr {[near $v 0.303 0.001] && [near $f 1e6 0.001] && [near
 lassign [lindex $table 1] v f iq
 check table_high_bin [expr {[near $v 0.4135 0.001] && [near $f 2e6 0.001] && [near $iq 10e-6 0.001]}] "v $v f $f iq $iq"
 
-# k = (5 V - V_OUT) / I_OUT * f * C: 1.5 V over 1 uA at 1 MHz with 8 pF is 12,
-# read over the periods within 10 mV of the highest rail
-set hold [list [list 8e-6 1e-6 0.45 0 0.5e-6 1] [list 10e-6 1e-6 0.5 0 1e-6 1] [list 11e-6 1e-6 0.5 0 1e-6 1]]
-check k_known [near [fit_k $hold 8e-12 1.0] 12.0 1e-6] [fit_k $hold 8e-12 1.0]
-check k_faster_clock [near [fit_k [list [list 10e-6 0.5e-6 0.5 0 1e-6 1]] 8e-12 1.0] 24.0 1e-6] "half the period"
-check k_top_only [near [fit_k [lreverse $hold] 8e-12 1.0] 12.0 1e-6] "order reversed"
-check k_no_full_period_fails [catch {fit_k [list [list 10e-6 1e-6 0.5 0 1e-6 0]] 8e-12 1.0}] "k without a full-swing period"
-check k_reverse_current_empty [expr {[fit_k [list [list 10e-6 1e-6 0.5 0 -1e-6 1]] 8e-12 1.0] eq ""}] "k from a reverse current"
+# k against the rail: one period a millivolt from 0.200 to 0.499 V, the clock
+# at 2 MHz/V, 8 pF, and a pump of k = 6 + 40 (0.5 - V_RAIL) into 1.0 V
+proc k_of {v} {
+    expr {6.0 + 40.0 * (0.5 - $v)}
+}
+proc pump_periods {gain k_of} {
+    set records {}
+    set t 0.0
+    for {set mv 200} {$mv < 500} {incr mv} {
+        set v [expr {$mv * 1e-3}]
+        set f [expr {2e6 * $v}]
+        set iout [expr {($gain * $v - 1.0) * $f * 8e-12 / [$k_of $v]}]
+        lappend records [list $t [expr {1.0 / $f}] $v 0 $iout 1]
+        set t [expr {$t + 1.0 / $f}]
+    }
+    return $records
+}
+
+# an empty table where the fit fails, so that the checks below report it
+proc fitted {args} {
+    if {[catch {k_table {*}$args} table]} {
+        return {}
+    }
+    return $table
+}
+set known [pump_periods 5.0 k_of]
+set table [fitted $known 8e-12 1.0 0.25 0.2]
+check k_table_bins [expr {[llength $table] == 10}] $table
+check k_table_from_fall_point [expr {[lindex $table 0 0] >= 0.25 && [lindex $table 0 0] < 0.275}] [lindex $table 0]
+set worst [expr {[llength $table] ? 0.0 : Inf}]
+foreach point $table {
+    lassign $point v k
+    set error [expr {abs($k / [k_of $v] - 1.0)}]
+    set worst [expr {max($worst, $error)}]
+}
+check k_table_known [expr {$worst < 0.02}] "worst error [format %.3g $worst] in $table"
+set table [fitted $known 8e-12 1.0 0.25 0.4]
+check k_table_from_start [expr {[lindex $table 0 0] >= 0.4}] [lindex $table 0]
+check k_table_full_swing_only [expr {[llength [fitted [lmap record $known {lreplace $record 5 5 [expr {[lindex $record 2] < 0.45 ? 0 : 1}]}] 8e-12 1.0 0.25 0.2]] == 2}] \
+    "periods that are not full swing were fitted"
+
+# a real gain of 4.73 against the form's 5: k changes sign between a 0.200 V and
+# a 0.2114 V rail, so only the bins above the fall point at V_OUT / 4.3 are kept
+proc k_flat {v} {
+    return 10.0
+}
+set breakeven [pump_periods 4.73 k_flat]
+set fall [expr {1.0 / 4.3}]
+set table [fitted $breakeven 8e-12 1.0 $fall 0.2]
+check k_breakeven_above_fall_point [expr {[lindex $table 0 0] >= $fall && [lindex $table 0 0] < $fall + 0.025}] [lindex $table 0]
+lassign [lindex $table 0] v k
+check k_breakeven_lowest_point [expr {[llength $table] && [near $k [expr {10.0 * (5.0 * $v - 1.0) / (4.73 * $v - 1.0)}] 0.02]}] \
+    "k $k at $v V"
+check k_breakeven_positive [expr {[llength $table] && [tcl::mathfunc::min {*}[lmap point $table {lindex $point 1}]] > 0}] $table
+set table [fitted $breakeven 8e-12 1.0 0.19 0.2]
+check k_negative_bin_dropped [expr {[lindex $table 0 0] > 0.215}] [lindex $table 0]
+
+# nothing left to fit, and garbled records
+check k_nothing_above_fall_point_fails [catch {k_table [lrange $known 0 40] 8e-12 1.0 0.25 0.2}] "a table below the fall point"
+check k_reverse_current_fails [catch {k_table [pump_periods -1.0 k_of] 8e-12 1.0 0.25 0.2}] "a table from a reverse current"
+check k_no_current_fails [catch {k_table [lmap record $known {lreplace $record 4 4 0}] 8e-12 1.0 0.25 0.2}] "a table from no current"
+check k_no_full_period_fails [catch {k_table [lmap record $known {lreplace $record 5 5 0}] 8e-12 1.0 0.25 0.2}] "a table without a full-swing period"
+check k_garbled_fails [catch {k_table [lreplace $known 150 150 {0 1e-6 0.35o 0 1e-6 1}] 8e-12 1.0 0.25 0.2}] "a garbled record was fitted"
+check nan_in_run_fails [catch {read_columns [file join $here cases model_ring_nan.txt]}] "a run holding nan was read"
 
 # bridge: drop = |v_h| - V_RAIL - 500 I
 lassign [bridge_grid $columns] loads grid
@@ -104,7 +160,7 @@ check log_missing_fails [catch {log_figure $log agree_pct}] "a missing figure wa
 set root [file join $here cases deck_root]
 set target [file join [file dirname $here] build deck_case.sp]
 file mkdir [file dirname $target]
-bench_deck $root deck_case.sp $target /corner/header.spice /corner/cells.spice {".control" ".endc"}
+bench_deck $root bench/deck_case.sp $target /corner/header.spice /corner/cells.spice {".control" ".endc"}
 set channel [open $target]
 set lines [split [string trim [read $channel]] \n]
 close $channel
@@ -113,6 +169,6 @@ check deck_corner_after_title [expr {[lrange $lines 1 2] eq {{.include /corner/h
 check deck_include_absolute [expr {[lindex $lines 3] eq ".include [file join $root spice kahtra_core.spice]"}] [lindex $lines 3]
 check deck_supplies_dropped [expr {[lindex $lines 4] eq ".param vout=1.0" && [lindex $lines 5] eq "r1 a 0 1k"}] [lrange $lines 4 5]
 check deck_extra_before_end [expr {[lrange $lines end-2 end] eq {.control .endc .end}}] [lrange $lines end-2 end]
-check deck_missing_fails [catch {bench_deck $root no_such.sp $target h n}] "a missing deck was written"
+check deck_missing_fails [catch {bench_deck $root bench/no_such.sp $target h n}] "a missing deck was written"
 
 finish

@@ -1,8 +1,8 @@
 # model bench: fits the real-number model from block runs at one corner, then
-# runs it at 100 Hz, and at tt against a transistor halfcycle run of its own
+# runs it at 100 Hz, and at 20 kHz against a transistor halfcycle run of its own
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root bench model_fit.tcl]
+source [file join $root model model_fit.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD} {
     if {![info exists env($name)]} {
@@ -41,10 +41,21 @@ proc guarded {what script} {
 }
 
 # block runs
-bench_deck $root model_bridge.sp bridge.sp $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)
+bench_deck $root model/model_bridge.sp bridge.sp $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)
 spice bridge
-bench_deck $root model_ring.sp ring.sp $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)
+bench_deck $root model/model_ring.sp ring.sp $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)
 spice ring
+
+# lockout fall point
+bench_deck $root model/model_lockout.sp lockout.sp $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)
+spice lockout
+guarded "lockout fit" {
+    set v_fall [log_figure lockout.log v_fall]
+    if {$v_fall <= 0} {
+        error "RUN fell at a rail of $v_fall V"
+    }
+    set n_off [expr {$vout / $v_fall}]
+}
 
 # fits
 guarded "bridge fit" {
@@ -57,10 +68,9 @@ guarded "capacitance" {
 guarded "ring fit" {
     set periods [ring_periods [read_columns model_ring.txt]]
     set v_start [start_voltage $periods]
-    set k ""
     if {$v_start ne ""} {
         set ring [ring_tables $periods $v_start]
-        set k [fit_k $periods $c_fly $vout]
+        set k [k_table $periods $c_fly $vout [expr {$vout / $n_off}] $v_start]
     }
 }
 
@@ -71,11 +81,14 @@ puts $channel "drop_cols $drop_cols"
 foreach point $drop_grid {
     puts $channel "drop [join $point]"
 }
-if {$v_start eq "" || $k eq ""} {
+if {$v_start eq ""} {
     puts $channel "no_start"
 } else {
     puts $channel "v_start $v_start"
-    puts $channel "k $k"
+    puts $channel "lockout_off $n_off"
+    foreach point $k {
+        puts $channel "k [join $point]"
+    }
     foreach point $ring {
         lassign $point v f iq
         puts $channel "ring $v $f"
@@ -101,25 +114,23 @@ set iout_20khz [model 20000]
 
 puts "iout_100hz_ua = [format %.4g $iout_100hz]"
 puts "iout_20khz_ua = [format %.4g $iout_20khz]"
+puts "lockout_fall_v = [format %.4g $v_fall]"
+puts "lockout_n_off = [format %.4g $n_off]"
 if {$v_start eq ""} {
     puts "note: the ring never reached full swing on the ramp, so the model delivers nothing"
-} elseif {$k eq ""} {
-    puts "note: the pump delivered no current at the top of the ramp, so the model delivers nothing"
 } else {
     set top [lindex $ring end]
     puts "v_start_v = [format %.4g $v_start]"
-    puts "k_fit = [format %.4g $k]"
+    puts "note: k against the rail, [join [lmap point $k {format "%.4f V %.4g" {*}$point}] {, }]"
     puts "ring_top_mhz = [format %.4g [expr {[lindex $top 1] * 1e-6}]]"
     puts "quiescent_top_ua = [format %.4g [expr {[lindex $top 2] * 1e6}]]"
 }
 
-# agreement with the transistors at tt
-if {$corner eq "tt"} {
-    bench_deck $root halfcycle.sp halfcycle.sp $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)
-    spice halfcycle
-    guarded "halfcycle" {
-        set iout_transistor [log_figure halfcycle.log iout_ua]
-    }
-    puts "iout_transistor_ua = [format %.4g $iout_transistor]"
-    puts "agree_pct = [format %.2f [expr {100.0 * abs($iout_20khz - $iout_transistor) / $iout_transistor}]]"
+# agreement with the transistors
+bench_deck $root bench/halfcycle.sp halfcycle.sp $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)
+spice halfcycle
+guarded "halfcycle" {
+    set iout_transistor [log_figure halfcycle.log iout_ua]
 }
+puts "iout_transistor_ua = [format %.4g $iout_transistor]"
+puts "agree_pct = [format %.2f [expr {100.0 * abs($iout_20khz - $iout_transistor) / $iout_transistor}]]"

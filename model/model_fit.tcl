@@ -1,15 +1,16 @@
 # fits of the model's parameters from the block runs, and the model's own output
 
-# a deck from bench/ with a corner's models and cells after its title; its
-# includes are made absolute, and the header's supplies stand over its defaults
+# a deck under root with a corner's models and cells after its title; its
+# relative includes are made absolute, and the header's supplies stand over its defaults
 proc bench_deck {root source target header netlist {extra {}}} {
-    set channel [open [file join $root bench $source]]
+    set path [file join $root $source]
+    set channel [open $path]
     set lines [split [read $channel] \n]
     close $channel
     set body [list [lindex $lines 0] ".include $header" ".include $netlist"]
     foreach line [lrange $lines 1 end] {
-        if {[regexp {^\.include\s+\.\./(\S+)} $line -> path]} {
-            set line ".include [file join $root $path]"
+        if {[regexp {^\.include\s+(\S+)} $line -> include] && [file pathtype $include] eq "relative"} {
+            set line ".include [file normalize [file join [file dirname $path] $include]]"
         }
         if {[regexp {^\.param\s} $line]} {
             regsub -all {\s(vdd|vdd_t)=\S+} $line {} line
@@ -54,7 +55,7 @@ proc read_columns {path} {
             error "row [expr {$rows + 1}] of $path has [llength $values] values for [llength $names] columns"
         }
         foreach name $names value $values {
-            if {![string is double -strict $value]} {
+            if {![string is double -strict $value] || !($value == $value && abs($value) < Inf)} {
                 close $channel
                 error "row [expr {$rows + 1}] of $path: '$value' is not a number"
             }
@@ -169,40 +170,47 @@ proc ring_tables {periods v_start {bin 0.01}} {
     return $table
 }
 
-# k = R_OUT f C with R_OUT = (5 V_RAIL - V_OUT) / I_OUT, over the full-swing
-# periods within window of the highest mean rail, the hold at the top of the
-# ramp; empty when the pump delivers nothing there, as under a starved ring
-proc fit_k {periods c_fly vout {window 0.01}} {
-    set top ""
+# k = (5 V_RAIL - V_OUT) f C / I_OUT against the rail, from the lockout's fall
+# point up, in bins of the mean rail; each bin's k is its mean drive over its mean
+# current times its mean frequency, and a bin whose k is not positive and finite is
+# dropped. Below break-even k changes sign, so nothing under the fall point is fitted.
+proc k_table {periods c_fly vout v_off v_start {bin 0.025}} {
+    set bins [dict create]
     foreach record $periods {
         lassign $record start period mean irail iout full
-        if {$full && ($top eq "" || $mean > $top)} {
-            set top $mean
-        }
-    }
-    if {$top eq ""} {
-        error "no full-swing period"
-    }
-
-    # mean drive over mean current, times the mean frequency
-    set count 0
-    set time 0.0
-    set charge 0.0
-    set drive 0.0
-    foreach record $periods {
-        lassign $record start period mean irail iout full
-        if {!$full || $mean < $top - $window} {
+        if {!$full || $mean < $v_off || $mean < $v_start} {
             continue
         }
-        incr count
-        set time [expr {$time + $period}]
-        set charge [expr {$charge + $iout * $period}]
-        set drive [expr {$drive + (5.0 * $mean - $vout) * $period}]
+        set key [expr {int(floor(($mean - $v_off) / $bin))}]
+        dict lappend bins $key [list $period $mean $iout]
     }
-    if {$charge <= 0} {
-        return ""
+
+    set table {}
+    foreach key [lsort -integer [dict keys $bins]] {
+        set time 0.0
+        set volt 0.0
+        set charge 0.0
+        set drive 0.0
+        foreach entry [dict get $bins $key] {
+            lassign $entry period mean iout
+            set time [expr {$time + $period}]
+            set volt [expr {$volt + $mean * $period}]
+            set charge [expr {$charge + $iout * $period}]
+            set drive [expr {$drive + (5.0 * $mean - $vout) * $period}]
+        }
+        if {$charge == 0} {
+            continue
+        }
+        set count [llength [dict get $bins $key]]
+        set k [expr {$drive / $charge * $count / $time * $c_fly}]
+        if {$k > 0 && $k < 1e300} {
+            lappend table [list [expr {$volt / $time}] $k]
+        }
     }
-    return [expr {$drive / $charge * $count / $time * $c_fly}]
+    if {[llength $table] == 0} {
+        error "no bin above the fall point [format %.4g $v_off] V has a positive k"
+    }
+    return $table
 }
 
 # bridge drop grid: drop = |v_h| - V_RAIL - 500 I at each dc level and load,

@@ -97,6 +97,8 @@ Leaf cells are xschem schematics under `xschem/`, netlisted into `build/` by `ma
 `kahtra_cp_stage` and `kahtra_clkgen` are drawn by the Magic scripts under `layout/`
 with the kit's device generators, and every whole-circuit bench simulates their
 extracted netlists (capacitance only). Benches are plain ngspice decks under `bench/`.
+The real-number model, its fit and the decks that the fit runs are under `model/`, and
+the counter's testbenches are beside its RTL under `rtl/`.
 
 | Layout | Size |
 |---|---|
@@ -130,6 +132,9 @@ counter's testbench and reset test in Icarus. `make curves` runs the model bench
 three corners, the transistor runs at tt that the datasheet cites (the half-cycle, the
 output sweep, the clock duty at each corner, the power by block and the n-well
 estimate) and the model's sweeps, and draws the datasheet's curves with gnuplot (22
-minutes wall on 8 cores beside a CI run, outside CI). `make crossings` runs each
+minutes wall on 8 cores beside a CI run, outside CI). `make sweep` fits the model at tt
+through the `model` bench, runs it at harvester frequencies from 10 Hz to 100 kHz into
+1.0 V at 0.6 V amplitude, writes the table to `build/sweep/iout_frequency.dat` and draws
+`doc/curve_frequency.png` (outside CI). `make crossings` runs each
 block's shortest bench at the crossings of the specification's ranges and writes its
 table into `doc/design_notes.rst` (about 15 minutes on 8 cores, outside CI).
