@@ -6,8 +6,10 @@ vharv h AC2 pwl 0 0 5u {vdd} 10u {vdd}
 rharv h AC1 500
 xfbr AC1 AC2 RAIL 0 kahtra_fbr
 
+* RUN on the rail: the clock driver and the stages run, as with the lockout's
+* RUN high, so they load the rail in full
 xrosc RAIL OSC 0 kahtra_rosc
-xtmux RAIL OSC TEST_EN TCLK VDD_T CK OSC_T 0 kahtra_tmux
+xtmux RAIL OSC RAIL TEST_EN TCLK VDD_T CK OSC_T 0 kahtra_tmux
 xclkgen RAIL CK CLK CLKB 0 kahtra_clkgen
 xstage1 RAIL P1 CLK CLKB 0 kahtra_cp_stage
 xstage2 P1 P2 CLK CLKB 0 kahtra_cp_stage

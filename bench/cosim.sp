@@ -8,8 +8,10 @@ vsup s AC2 pwl 0 0 10u {vsource}
 rsup s AC1 500
 xfbr AC1 AC2 RAIL 0 kahtra_fbr
 
+* RUN on the rail: the clock driver and the stages run, as with the lockout's
+* RUN high, so they load the rail in full
 xrosc RAIL OSC 0 kahtra_rosc
-xtmux RAIL OSC TEST_EN TCLK VDD_T CK OSC_T 0 kahtra_tmux
+xtmux RAIL OSC RAIL TEST_EN TCLK VDD_T CK OSC_T 0 kahtra_tmux
 xclkgen RAIL CK CLK CLKB 0 kahtra_clkgen
 
 * the clock generator drives the four pump stages into the 1.0 V output

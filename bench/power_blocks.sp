@@ -9,9 +9,11 @@ xfbr AC1 AC2 RAIL 0 kahtra_fbr
 
 * every load of the rail through its own probe
 vrosc RAIL RAIL_ROSC 0
+* RUN on the rail: the clock driver and the stages run, as with the lockout's
+* RUN high, so they load the rail in full
 xrosc RAIL_ROSC OSC 0 kahtra_rosc
 vtmux RAIL RAIL_TMUX 0
-xtmux RAIL_TMUX OSC TEST_EN TCLK VDD_T CK OSC_T 0 kahtra_tmux
+xtmux RAIL_TMUX OSC RAIL TEST_EN TCLK VDD_T CK OSC_T 0 kahtra_tmux
 vclkgen RAIL RAIL_CLKGEN 0
 xclkgen RAIL_CLKGEN CK CLK CLKB 0 kahtra_clkgen
 vstage RAIL RAIL_STAGE 0

@@ -11,8 +11,10 @@ xfbr AC1 AC2 RAILS 0 kahtra_fbr
 
 * every load of the rail through one probe
 vprobe RAILS RAIL 0
+* RUN on the rail: the clock driver and the stages run, as with the lockout's
+* RUN high, so they load the rail in full
 xrosc RAIL OSC 0 kahtra_rosc
-xtmux RAIL OSC TEST_EN TCLK VDD_T CK OSC_T 0 kahtra_tmux
+xtmux RAIL OSC RAIL TEST_EN TCLK VDD_T CK OSC_T 0 kahtra_tmux
 xclkgen RAIL CK CLK CLKB 0 kahtra_clkgen
 xstage1 RAIL P1 CLK CLKB 0 kahtra_cp_stage
 xstage2 P1 P2 CLK CLKB 0 kahtra_cp_stage

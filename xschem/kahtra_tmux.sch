@@ -95,10 +95,10 @@ N 1160 90 1160 120 {lab=RAIL}
 N 1160 0 1160 90 {lab=RAIL}
 N 1380 90 1380 120 {lab=RAIL}
 N 1380 0 1380 90 {lab=RAIL}
-N 1160 150 1160 200 {lab=CK}
-N 1160 200 1160 260 {lab=CK}
-N 1160 200 1380 200 {lab=CK}
-N 1380 150 1380 200 {lab=CK}
+N 1160 150 1160 200 {lab=CKMUX}
+N 1160 200 1160 260 {lab=CKMUX}
+N 1160 200 1380 200 {lab=CKMUX}
+N 1380 150 1380 200 {lab=CKMUX}
 N 1160 320 1160 360 {lab=S5}
 N 1160 360 1160 390 {lab=S5}
 N 1160 420 1160 450 {lab=VSS}
@@ -113,10 +113,7 @@ N 1020 500 1080 500 {lab=SELT}
 N 1080 500 1320 500 {lab=SELT}
 N 1320 120 1320 500 {lab=SELT}
 N 1080 420 1080 500 {lab=SELT}
-N 1380 200 1480 200 {lab=CK}
-N 1480 200 1600 200 {lab=CK}
-N 1480 200 1480 270 {lab=CK}
-N 1480 330 1480 580 {lab=VSS}
+N 1380 200 1560 200 {lab=CKMUX}
 N -1120 0 -240 0 {lab=RAIL}
 N -240 0 20 0 {lab=RAIL}
 N 20 0 260 0 {lab=RAIL}
@@ -125,6 +122,131 @@ N 480 0 720 0 {lab=RAIL}
 N 720 0 940 0 {lab=RAIL}
 N 940 0 1160 0 {lab=RAIL}
 N 1160 0 1380 0 {lab=RAIL}
+N 1380 0 1700 0 {lab=RAIL}
+N 1700 0 2060 0 {lab=RAIL}
+N 2060 0 2460 0 {lab=RAIL}
+N 2460 0 2800 0 {lab=RAIL}
+N 2800 0 3300 0 {lab=RAIL}
+N 3300 0 3520 0 {lab=RAIL}
+N 3520 0 3780 0 {lab=RAIL}
+N 1480 580 1700 580 {lab=VSS}
+N 1700 580 2060 580 {lab=VSS}
+N 2060 580 2460 580 {lab=VSS}
+N 2460 580 2800 580 {lab=VSS}
+N 2800 580 3300 580 {lab=VSS}
+N 3300 580 3780 580 {lab=VSS}
+N 3780 580 3980 580 {lab=VSS}
+N 1560 200 1640 200 {lab=CKMUX}
+N 1560 40 1560 200 {lab=CKMUX}
+N 1560 40 2140 40 {lab=CKMUX}
+N 2140 40 2980 40 {lab=CKMUX}
+N 2980 40 3240 40 {lab=CKMUX}
+N 1700 0 1700 90 {lab=RAIL}
+N 1700 90 1700 120 {lab=RAIL}
+N 1700 150 1700 200 {lab=CKMUXB}
+N 1700 200 1700 260 {lab=CKMUXB}
+N 1700 290 1700 320 {lab=VSS}
+N 1700 320 1700 580 {lab=VSS}
+N 1640 120 1660 120 {lab=CKMUX}
+N 1640 290 1660 290 {lab=CKMUX}
+N 1640 120 1640 200 {lab=CKMUX}
+N 1640 200 1640 290 {lab=CKMUX}
+N 1700 200 1780 200 {lab=CKMUXB}
+N 1780 60 1780 200 {lab=CKMUXB}
+N 1780 60 2160 60 {lab=CKMUXB}
+N 2160 60 2960 60 {lab=CKMUXB}
+N -1120 -180 1920 -180 {lab=RUN}
+N 1920 -180 1920 120 {lab=RUN}
+N 1920 120 2020 120 {lab=RUN}
+N 1920 120 1920 460 {lab=RUN}
+N 1920 460 2020 460 {lab=RUN}
+N 2060 0 2060 90 {lab=RAIL}
+N 2060 90 2060 120 {lab=RAIL}
+N 2060 150 2060 200 {lab=P11}
+N 2060 230 1980 230 {lab=RAIL}
+N 2060 260 2060 290 {lab=LATB}
+N 2060 290 2060 320 {lab=LATB}
+N 2060 350 1980 350 {lab=VSS}
+N 2060 380 2060 430 {lab=S11}
+N 2060 460 2060 490 {lab=VSS}
+N 2060 490 2060 580 {lab=VSS}
+N 2100 230 2140 230 {lab=CKMUX}
+N 2140 40 2140 230 {lab=CKMUX}
+N 2100 350 2160 350 {lab=CKMUXB}
+N 2160 60 2160 350 {lab=CKMUXB}
+N 2060 290 2300 290 {lab=LATB}
+N 2300 290 2400 290 {lab=LATB}
+N 2460 0 2460 90 {lab=RAIL}
+N 2460 90 2460 120 {lab=RAIL}
+N 2460 150 2460 200 {lab=LAT}
+N 2460 200 2460 260 {lab=LAT}
+N 2460 290 2460 320 {lab=VSS}
+N 2460 320 2460 580 {lab=VSS}
+N 2400 120 2420 120 {lab=LATB}
+N 2400 290 2420 290 {lab=LATB}
+N 2400 120 2400 290 {lab=LATB}
+N 2460 200 2660 200 {lab=LAT}
+N 2660 200 2660 230 {lab=LAT}
+N 2660 230 2760 230 {lab=LAT}
+N 2660 230 2660 350 {lab=LAT}
+N 2660 350 2760 350 {lab=LAT}
+N 2660 350 2660 540 {lab=LAT}
+N 2800 0 2800 90 {lab=RAIL}
+N 2800 90 2800 120 {lab=RAIL}
+N 2800 150 2800 200 {lab=P14}
+N 2800 230 2880 230 {lab=RAIL}
+N 2800 260 2800 290 {lab=LATB}
+N 2800 290 2800 320 {lab=LATB}
+N 2800 350 2880 350 {lab=VSS}
+N 2800 380 2800 430 {lab=S14}
+N 2800 460 2800 490 {lab=VSS}
+N 2800 490 2800 580 {lab=VSS}
+N 2840 120 2960 120 {lab=CKMUXB}
+N 2960 60 2960 120 {lab=CKMUXB}
+N 2840 460 2980 460 {lab=CKMUX}
+N 2980 40 2980 460 {lab=CKMUX}
+N 2800 290 2940 290 {lab=LATB}
+N 2940 290 2940 520 {lab=LATB}
+N 2300 520 2940 520 {lab=LATB}
+N 2300 290 2300 520 {lab=LATB}
+N 3240 40 3240 120 {lab=CKMUX}
+N 3240 120 3260 120 {lab=CKMUX}
+N 3240 120 3240 290 {lab=CKMUX}
+N 3240 290 3260 290 {lab=CKMUX}
+N 3300 0 3300 90 {lab=RAIL}
+N 3300 90 3300 120 {lab=RAIL}
+N 3520 0 3520 90 {lab=RAIL}
+N 3520 90 3520 120 {lab=RAIL}
+N 3300 150 3300 200 {lab=GATEB}
+N 3300 200 3300 260 {lab=GATEB}
+N 3300 200 3520 200 {lab=GATEB}
+N 3520 150 3520 200 {lab=GATEB}
+N 3300 320 3300 360 {lab=S15}
+N 3300 360 3300 390 {lab=S15}
+N 3300 420 3300 450 {lab=VSS}
+N 3300 450 3300 580 {lab=VSS}
+N 3300 290 3380 290 {lab=VSS}
+N 3220 420 3260 420 {lab=LAT}
+N 3460 120 3480 120 {lab=LAT}
+N 2660 540 3220 540 {lab=LAT}
+N 3220 540 3460 540 {lab=LAT}
+N 3460 120 3460 540 {lab=LAT}
+N 3220 420 3220 540 {lab=LAT}
+N 3520 200 3720 200 {lab=GATEB}
+N 3780 0 3780 90 {lab=RAIL}
+N 3780 90 3780 120 {lab=RAIL}
+N 3780 150 3780 200 {lab=CK}
+N 3780 200 3780 260 {lab=CK}
+N 3780 290 3780 320 {lab=VSS}
+N 3780 320 3780 580 {lab=VSS}
+N 3720 120 3740 120 {lab=GATEB}
+N 3720 290 3740 290 {lab=GATEB}
+N 3720 120 3720 200 {lab=GATEB}
+N 3720 200 3720 290 {lab=GATEB}
+N 3780 200 3980 200 {lab=CK}
+N 3980 200 4100 200 {lab=CK}
+N 3980 200 3980 270 {lab=CK}
+N 3980 330 3980 580 {lab=VSS}
 N -1120 580 -1040 580 {lab=VSS}
 N -1040 580 -240 580 {lab=VSS}
 N -240 580 20 580 {lab=VSS}
@@ -199,10 +321,11 @@ N 360 1240 500 1240 {lab=VSS}
 N 500 1240 1480 1240 {lab=VSS}
 C {iopin.sym} -1120 0 0 1 {name=p0 lab=RAIL}
 C {ipin.sym} -1120 -60 0 0 {name=p1 lab=OSC}
+C {ipin.sym} -1120 -180 0 0 {name=p8 lab=RUN}
 C {ipin.sym} -1120 200 0 0 {name=p2 lab=TEST_EN}
 C {ipin.sym} -1120 -120 0 0 {name=p3 lab=TCLK}
 C {iopin.sym} -280 780 0 1 {name=p4 lab=VDD_T}
-C {opin.sym} 1600 200 0 0 {name=p5 lab=CK}
+C {opin.sym} 4100 200 0 0 {name=p5 lab=CK}
 C {opin.sym} 600 980 0 0 {name=p6 lab=OSC_T}
 C {iopin.sym} -1120 580 0 1 {name=p7 lab=VSS}
 C {sg13g2_pr/rhigh.sym} -1040 300 0 0 {name=R1 w=0.5u l=200u model=rhigh body=VSS spiceprefix=X b=0 m=1}
@@ -263,8 +386,8 @@ T {series nmos} 730 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1140 120 0 0 {name=MP5A l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-T {mux output, drives the
-clock generator input} 1170 160 0 0 0.2 0.2 {}
+T {mux output, drives
+the clock gate} 1170 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1360 120 0 0 {name=MP5B l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -277,8 +400,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1140 420 0 0 {name=MN5B l=0.5u w=1u ng=1 m=1 mode
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 T {series nmos} 1170 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1480 300 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-T {wire to clock generator} 1500 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -560 900 0 0 {name=MP6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -332,3 +453,106 @@ C {lab_pin.sym} -740 980 0 0 {name=l11 lab=OSC}
 C {lab_wire.sym} -400 980 0 0 {name=l12 sig_type=std_logic lab=OSCB}
 C {lab_wire.sym} -120 1000 0 0 {name=l13 sig_type=std_logic lab=LSP}
 C {lab_wire.sym} 240 1000 0 0 {name=l14 sig_type=std_logic lab=LSN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 120 0 0 {name=MP10 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {half size: loads only
+the latch clock gates} 1710 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 290 0 0 {name=MN10 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {half size: loads only
+the latch clock gates} 1710 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2040 120 0 0 {name=MP11A l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {half size: RUN is slow} 2260 95 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 230 0 1 {name=MP11B l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {half size, clock next to
+the output: a RUN edge
+never reaches the held node} 2260 195 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 350 0 1 {name=MN11B l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {half size, clock next
+to the output} 2260 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 460 0 0 {name=MN11A l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {half size: RUN is slow} 2260 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 120 0 0 {name=MP13 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {half size: switches
+only with RUN} 2470 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 290 0 0 {name=MN13 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {half size: switches
+only with RUN} 2470 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2820 120 0 1 {name=MP14A l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {keeper, half size; clock
+at the rail, as LAT moves
+only while the input drives} 3000 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2780 230 0 0 {name=MP14B l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {keeper, half size} 3000 215 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2780 350 0 0 {name=MN14B l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {keeper, half size} 3000 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2820 460 0 1 {name=MN14A l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {keeper, half size;
+clock at the rail} 3000 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3280 120 0 0 {name=MP15A l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {nand pull-up, drives
+one inverter} 3310 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 120 0 0 {name=MP15B l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {nand pull-up, drives
+one inverter} 3530 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3280 290 0 0 {name=MN15A l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {series nmos} 3310 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3280 420 0 0 {name=MN15B l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {series nmos} 3310 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3760 120 0 0 {name=MP16 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {as the mux nands: drives
+the clock generator input} 3790 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3760 290 0 0 {name=MN16 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {as the mux nands: drives
+the clock generator input} 3790 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3980 300 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
+T {wire to clock generator} 4000 350 0 0 0.2 0.2 {}
+C {lab_wire.sym} 1620 40 0 0 {name=l16 sig_type=std_logic lab=CKMUX}
+C {lab_wire.sym} 1840 60 0 0 {name=l15 sig_type=std_logic lab=CKMUXB}
+C {lab_pin.sym} 1980 230 0 0 {name=l17 lab=RAIL}
+C {lab_pin.sym} 1980 350 0 0 {name=l18 lab=VSS}
+C {lab_wire.sym} 2060 175 0 0 {name=l19 sig_type=std_logic lab=P11}
+C {lab_wire.sym} 2060 405 0 0 {name=l20 sig_type=std_logic lab=S11}
+C {lab_wire.sym} 2200 290 0 0 {name=l21 sig_type=std_logic lab=LATB}
+C {lab_wire.sym} 2560 200 0 0 {name=l22 sig_type=std_logic lab=LAT}
+C {lab_pin.sym} 2880 230 0 1 {name=l23 lab=RAIL}
+C {lab_pin.sym} 2880 350 0 1 {name=l24 lab=VSS}
+C {lab_wire.sym} 2800 175 0 0 {name=l25 sig_type=std_logic lab=P14}
+C {lab_wire.sym} 2800 405 0 0 {name=l26 sig_type=std_logic lab=S14}
+C {lab_pin.sym} 3380 290 0 1 {name=l28 lab=VSS}
+C {lab_wire.sym} 3300 360 0 0 {name=l27 sig_type=std_logic lab=S15}
+C {lab_wire.sym} 3400 200 0 0 {name=l29 sig_type=std_logic lab=GATEB}
