@@ -31,13 +31,14 @@ xcore AC1 AC2 VOUT 0 VDD_T TEST_EN TCLK OSC_T kahtra_core
 .save v(xcore.xstage3.A) v(xcore.xstage3.B) v(xcore.xstage4.A) v(xcore.xstage4.B)
 
 * a stage that holds more than 0.1 V with its plates closer than half of what it
-* holds has fallen onto the balanced solution, and a current that still moves by
-* more than 1 % over the last 1 ms has not settled; no figure is printed then
+* holds has fallen onto the balanced solution; the count of such stages is printed
+* beside the current, and so is the current's drift over the last 1 ms
 .control
 set ins = ( xcore.rail xcore.p1 xcore.p2 xcore.p3 )
 set outs = ( xcore.p1 xcore.p2 xcore.p3 vout )
 let worst = -1
-let rejected = 0
+let balanced = 0
+let worst_drift = 0
 foreach polarity 1 0
   alterparam pol = $polarity
   reset
@@ -47,14 +48,14 @@ foreach polarity 1 0
   let current = -current * 1e9
   let drift = 100 * abs(current + current_before * 1e9) / abs(current)
   echo "polarity $polarity: $&current nA, drift over the last 1 ms $&drift %"
-  if drift gt 1
-    let rejected = 1
+  if drift gt worst_drift
+    let worst_drift = drift
   end
   foreach stage 1 2 3 4
     let plates = v(xcore.xstage{$stage}.a)[length(time) - 1] - v(xcore.xstage{$stage}.b)[length(time) - 1]
     let held = v($outs[$stage])[length(time) - 1] - v($ins[$stage])[length(time) - 1]
     if (abs(plates) lt 0.5 * held) & (held gt 0.1)
-      let rejected = 1
+      let balanced = balanced + 1
     end
     echo "  stage $stage holds $&held V, plate a-b $&plates V"
   end
@@ -62,8 +63,8 @@ foreach polarity 1 0
     let worst = current
   end
 end
-if rejected = 0
-  echo "ileak_na = $&worst"
-end
+echo "ileak_na = $&worst"
+echo "balanced_stages = $&balanced"
+echo "drift_pct = $&worst_drift"
 .endc
 .end

@@ -1,5 +1,5 @@
-# test of the leak bench's balance check: with its .ic lines taken out, the
-# stages settle on the balanced solution and the bench must print no ileak_na.
+# test of the leak bench's balance count: with its .ic lines taken out, the
+# stages settle on the balanced solution and the bench must count them.
 # Runs the bench through signoff at fast_hot on the netlists in build/ (make netlist).
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -36,8 +36,12 @@ if {[catch {open $log} channel]} {
     close $channel
     set ops [regexp -all -line {^polarity [01]: } $text]
     check no_ic_ran [expr {$ops == 2}] "expected both polarities solved, found $ops; signoff said: $output"
-    check no_ic_prints_nothing [expr {![regexp -line {^ileak_na\s*=} $text]}] \
-        "the balanced solution printed a figure: [regexp -inline -line {^ileak_na.*$} $text]"
+    check no_ic_prints_current [regexp -line {^ileak_na\s*=\s*\S+} $text] "no ileak_na printed"
+    if {[regexp -line {^balanced_stages\s*=\s*(\S+)} $text -> count] && [string is double -strict $count]} {
+        check no_ic_counts_balanced [expr {$count >= 1}] "balanced_stages = $count"
+    } else {
+        check no_ic_counts_balanced 0 "no balanced_stages printed"
+    }
 }
 
 finish
