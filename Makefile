@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist layout sim logic flow test unit signoff crossings plots curves sweep clean
+.PHONY: all netlist layout sim logic flow test unit signoff crossings plots curves sweep overrange clean
 
 all: netlist layout
 
@@ -77,6 +77,14 @@ curves: netlist layout
 sweep: netlist layout
 	command -v gnuplot >/dev/null || apt-get install -y -qq gnuplot-nox
 	tclsh doc/sweep.tcl
+
+# absolute maximum ratings, outside CI: the whole circuit at fast_hot with the harvester
+# above its range, into the clamp at 1.0 and 1.5 V and into a bare 100 pF store from empty
+overrange: netlist layout
+	signoff sim $(CONFIG) overrange --corner fast_hot --samples 0 --at amp=0.7,0.8,0.9,1.0 --at vout=1.5 -j 4 > build/overrange_1v5.log
+	signoff sim $(CONFIG) overrange --corner fast_hot --samples 0 --at amp=1.0 --at vout=1.0 > build/overrange_1v0.log
+	signoff sim $(CONFIG) overrange --corner fast_hot --samples 0 --at amp=0.7,1.0 --at vout=0 --at rclamp=1e12 -j 2 > build/overrange_bare.log
+	grep -h "^overrange\|^note" build/overrange_1v5.log build/overrange_1v0.log build/overrange_bare.log
 
 clean:
 	rm -rf build

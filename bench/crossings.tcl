@@ -10,7 +10,7 @@ set end ".. end of the crossings table"
 
 set corners_all {ss_cold_lowt ff_hot_low ss_bcs ff_wcs}
 set plan [list \
-    [list kahtra {halfcycle osc_start cosim leak} $corners_all] \
+    [list kahtra {halfcycle osc_start cosim leak clock_duty weak} $corners_all] \
     [list kahtra_cp_stage {stage_leak} [concat $corners_all sf fs]] \
     [list kahtra_clkgen {clkgen_gap} [concat $corners_all sf fs]]]
 
