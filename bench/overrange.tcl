@@ -1,5 +1,6 @@
 # overrange bench: the whole circuit with the harvester above its range, and the
-# largest voltage across any transistor's gate oxide and across its drain and source
+# largest voltage of any transistor from gate to source or drain (the oxide over an
+# inverted channel), from gate to bulk, and from drain to source
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root model model_fit.tcl]
@@ -119,8 +120,8 @@ proc vector {net} {
     return [expr {$net eq "0" ? "0" : "v($net)"}]
 }
 
-# worst oxide (gs, gd, gb) and drain-source voltage from the stress lines of a log;
-# every transistor must report all four
+# worst gate-to-channel (gs, gd), gate-to-bulk and drain-source voltage from the
+# stress lines of a log; every transistor must report all four
 proc worst_stress {path count} {
     if {![file readable $path]} {
         error "no log $path"
@@ -129,8 +130,7 @@ proc worst_stress {path count} {
     set text [read $channel]
     close $channel
     set seen [dict create]
-    set oxide {0 ""}
-    set drain {0 ""}
+    set worst [dict create oxide {0 ""} bulk {0 ""} drain {0 ""}]
     foreach line [split $text \n] {
         if {![string match "stress *" $line]} {
             continue
@@ -140,17 +140,15 @@ proc worst_stress {path count} {
             error "garbled line in $path: $line"
         }
         dict set seen "$device $label" 1
-        set pair [list $value "$device $label"]
-        if {$label eq "ds"} {
-            if {$value > [lindex $drain 0]} {set drain $pair}
-        } elseif {$value > [lindex $oxide 0]} {
-            set oxide $pair
+        set kind [dict get {gs oxide gd oxide gb bulk ds drain} $label]
+        if {$value > [lindex [dict get $worst $kind] 0]} {
+            dict set worst $kind [list $value "$device $label"]
         }
     }
     if {[dict size $seen] != 4 * $count} {
         error "$path reports [dict size $seen] voltages for $count transistors"
     }
-    return [list $oxide $drain]
+    return [list [dict get $worst oxide] [dict get $worst bulk] [dict get $worst drain]]
 }
 
 if {[info script] eq $::argv0} {
@@ -172,12 +170,13 @@ if {[info script] eq $::argv0} {
         set extra [list ".param [join $settings]" ".control" "run" {*}[stress_lines $devices] ".endc"]
         bench_deck $root bench/overrange.sp overrange.sp $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $extra
         exec ngspice -b overrange.sp > overrange.log 2>@1
-        lassign [worst_stress overrange.log [llength $devices]] oxide drain
+        lassign [worst_stress overrange.log [llength $devices]] oxide bulk drain
     } message]} {
         puts stderr "overrange: $message"
         exit 1
     }
-    puts "note: [join $settings], [llength $devices] transistors; oxide worst at [lindex $oxide 1], drain-source worst at [lindex $drain 1]"
+    puts "note: [join $settings], [llength $devices] transistors; worst gate to channel at [lindex $oxide 1], gate to bulk at [lindex $bulk 1], drain to source at [lindex $drain 1]"
     puts "oxide_max_v = [format %.4g [lindex $oxide 0]]"
+    puts "gate_bulk_max_v = [format %.4g [lindex $bulk 0]]"
     puts "ds_max_v = [format %.4g [lindex $drain 0]]"
 }

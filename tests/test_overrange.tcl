@@ -23,10 +23,12 @@ check walk_port_count [catch {transistors $cells xtop top {P Q}}] "two nets for 
 check walk_missing_cell [catch {transistors $cells xtop nocell {P Q 0}}] "an unknown cell passed"
 check walk_missing_file [catch {read_subckts [list [file join $cases no_such.spice]]}] "a missing netlist passed"
 
-# known worst: oxide is the largest of gs, gd and gb, drain-source apart
+# known worst: gate to channel is the larger of gs and gd, gate to bulk and
+# drain-source apart
 set log [file join $cases overrange_log.txt]
-lassign [worst_stress $log 2] oxide drain
+lassign [worst_stress $log 2] oxide bulk drain
 check worst_oxide [expr {$oxide eq {1.25 {x.m1 gd}}}] "oxide $oxide"
+check worst_bulk [expr {$bulk eq {0.625 {x.m2 gb}}}] "gate-bulk $bulk"
 check worst_drain [expr {$drain eq {1.5 {x.m2 ds}}}] "drain-source $drain"
 
 # the same lines in the other order pick the same worst
@@ -38,8 +40,9 @@ file mkdir [file dirname $reversed]
 set channel [open $reversed w]
 puts $channel [join [lreverse $lines] \n]
 close $channel
-lassign [worst_stress $reversed 2] oxide drain
-check worst_reversed [expr {$oxide eq {1.25 {x.m1 gd}} && $drain eq {1.5 {x.m2 ds}}}] "oxide $oxide, drain-source $drain"
+lassign [worst_stress $reversed 2] oxide bulk drain
+check worst_reversed [expr {$oxide eq {1.25 {x.m1 gd}} && $bulk eq {0.625 {x.m2 gb}} && $drain eq {1.5 {x.m2 ds}}}] \
+    "oxide $oxide, gate-bulk $bulk, drain-source $drain"
 
 # a transistor short of a line, a garbled value and a missing log fail
 check count_short [catch {worst_stress $log 3}] "three transistors passed on two"
