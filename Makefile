@@ -81,10 +81,13 @@ sweep: netlist layout
 # absolute maximum ratings, outside CI: the whole circuit at fast_hot with the harvester
 # above its range, into the clamp at 1.0 and 1.5 V and into a bare 100 pF store from empty
 overrange: netlist layout
-	signoff sim $(CONFIG) overrange --corner fast_hot --samples 0 --at amp=0.7,0.8,0.9,1.0 --at vout=1.5 -j 4 > build/overrange_1v5.log
-	signoff sim $(CONFIG) overrange --corner fast_hot --samples 0 --at amp=1.0 --at vout=1.0 > build/overrange_1v0.log
-	signoff sim $(CONFIG) overrange --corner fast_hot --samples 0 --at amp=0.7,1.0 --at vout=0 --at rclamp=1e12 -j 2 > build/overrange_bare.log
-	grep -h "^overrange\|^note" build/overrange_1v5.log build/overrange_1v0.log build/overrange_bare.log
+	for case in "amp=0.7,0.8,0.9,1.0 --at vout=1.5 -j 4" "amp=1.0 --at vout=1.0" \
+			"amp=0.7,1.0 --at vout=0 --at rclamp=1e12 -j 2"; do \
+		signoff sim $(CONFIG) overrange --corner fast_hot --samples 0 --at $$case > build/overrange.log \
+			|| { cat build/overrange.log; exit 1; }; \
+		grep "^overrange" build/overrange.log || exit 1; \
+		cat build/signoff/kahtra.sim.overrange/spec/overrange/*/command.log | grep "^note"; \
+	done
 
 clean:
 	rm -rf build

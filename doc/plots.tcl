@@ -128,6 +128,6 @@ set folder [file join $root build plots model spec model tt]
 bench_deck $root bench/power_blocks.sp $out/power_blocks.sp $folder/header.spice $folder/cells.spice
 run ngspice -b $out/power_blocks.sp -o $out/power_blocks.log
 puts "power by block at tt:"
-printed $out/power_blocks.log {pin_uw rosc_uw tmux_uw clkgen_uw stage1_uw fbr_uw pout_uw}
+printed $out/power_blocks.log {pin_uw rosc_uw lockout_uw tmux_uw clkgen_uw stage1_uw fbr_uw pout_uw}
 
 run gnuplot -e "out='$root/doc'; data='$out'" [file join $root doc plots.gp]
