@@ -6,17 +6,20 @@ storage capacitor of a batteryless vibration-sensor chip from an electromagnetic
 magnetostrictive harvester, a sine of 0.55 to 0.7 V amplitude behind 500 ohm, and needs
 no external capacitor. A cross-coupled CMOS bridge rectifies the harvester into a rail
 that is not smoothed at the vibration frequency. A current-starved ring oscillator on
-that rail clocks a four-stage cross-coupled charge pump at about 1.8 MHz, so the pump
-draws its charge straight from the rectified half-waves. A test mux passes a tester
-clock in place of the ring, and a self-test counter in the 1.2 V test domain counts the
-ring's cycles in a window set by the tester.
+that rail clocks a four-stage cross-coupled charge pump at about 1.8 MHz with a 50 %
+duty, so the pump draws its charge straight from the rectified half-waves. A lockout
+stops the clock while the rail is too low for the output voltage, so that the reversible
+pump never carries the stored charge back into the rail in weak motion. A test mux
+passes a tester clock in place of the ring, and a self-test counter in the 1.2 V test
+domain counts the ring's cycles in a window set by the tester.
 
 Every figure below names its source: the transistor netlist with ``kahtra_cp_stage``
 and ``kahtra_clkgen`` extracted from their layouts and the other blocks from their
 schematics (written "extracted" below, as the whole-circuit runs use both), a schematic
 alone, or the real-number model. Runs are the CI run of ``.ci/run`` on a fresh clone
-(``signoff run`` on the three configurations in ``signoff/``) and one run of
-``make curves`` (``doc/plots.tcl``), both of 2026-12-22.
+(``signoff run`` on the three configurations in ``signoff/``), ``make curves``
+(``doc/plots.tcl``), ``make sweep`` and ``make overrange``, all of 2026-12-23, and the
+lockout cell's own runs recorded in the design notes.
 
 Block diagram
 -------------
@@ -26,10 +29,14 @@ Block diagram
     harvester  AC1 --+                                        TEST_EN  TCLK    VDD_T
     sine, 500R AC2 --+                                            |      |
                +-----+-----+ RAIL  +--------+ OSC   +-------------+------+-+ CK  +-----------+ CLK, CLKB +--------------+
-               | fbr       +---+-->| rosc   +------>| tmux                 +---->| clkgen    +---------->| 4 x cp_stage +--> VOUT
-               | + C_RAIL  |   |   +--------+       | mux, level shifter   |     | non-overl.|           | MIM flying C |
-               +-----------+   +-- supplies rosc, the rail side of tmux, clkgen and the stages -------------------+
-                                                       +--> OSC_T --> counter (VDD_T) <-- WIN, RST_N --> COUNT[15:0]
+               | fbr       +---+-->| rosc   +------>| tmux                 +---->| clkgen    +---------->| 4 x cp_stage +--+--> VOUT
+               | + C_RAIL  |   |   +--------+       | mux, level shifter,  |     | non-overl.|           | MIM flying C |  |
+               +-----------+   |   +---------+ RUN  | CK held while RUN=0  |     +-----------+           +--------------+  |
+                               +-->| lockout +----->|                      |                                             |
+                               |   +----^----+      +----------+-----------+                                             |
+                               |        +------------------------------------------ VOUT --------------------------------+
+                               +-- supplies rosc, lockout, the rail side of tmux, clkgen and the stages
+                                                               +--> OSC_T --> counter (VDD_T) <-- WIN, RST_N --> COUNT[15:0]
 
 Pins
 ----
@@ -67,6 +74,68 @@ Pins
    * - count[15:0]
      - output
      - cycles of OSC_T counted in the last window, VDD_T domain
+
+Absolute maximum ratings
+------------------------
+
+The thin-oxide devices of the kit are rated for 1.2 V across their gate oxide and
+between drain and source, in the SG13G2 process specification (section on the MOS
+devices). The largest such voltage on any transistor of the core over one period of a
+20 kHz tone at fast_hot (``make overrange``, extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Amplitude
+     - V_OUT
+     - Gate to channel
+     - Gate to bulk
+     - Drain to source
+   * - 0.7 V
+     - 1.5 V (clamp)
+     - 0.87 V
+     - 1.80 V
+     - 0.83 V
+   * - 0.8 V
+     - 1.5 V (clamp)
+     - 1.01 V
+     - 1.87 V
+     - 0.94 V
+   * - 0.9 V
+     - 1.5 V (clamp)
+     - 1.15 V
+     - 1.94 V
+     - 1.05 V
+   * - 1.0 V
+     - 1.5 V (clamp)
+     - 1.29 V
+     - 2.01 V
+     - 1.15 V
+   * - 1.0 V
+     - 1.0 V (clamp)
+     - 1.28 V
+     - 1.59 V
+     - 1.15 V
+   * - 0.7 V
+     - bare 100 pF from 0 V
+     - 0.86 V
+     - 1.98 V
+     - 0.83 V
+   * - 1.0 V
+     - bare 100 pF from 0 V
+     - 1.27 V
+     - 3.34 V
+     - 1.16 V
+
+Gate to channel is the larger of gate to source and gate to drain, the voltage across
+the oxide over an inverted channel. It passes 1.2 V between 0.9 and 1.0 V of amplitude,
+so the absolute maximum harvester amplitude is 0.9 V (open circuit, behind 500 ohm). The
+largest gate-to-bulk voltage belongs to the upper stages' nMOS, whose bulk is the common
+substrate while their plates swing about V_OUT; it reaches 1.8 V in normal operation into
+1.5 V, and with the channel inverted the oxide then sees the gate-to-channel voltage.
+Without the clamp V_OUT climbs toward the pump's open-circuit output, about 4.7 times
+the rail (near 3 V at 0.7 V amplitude), so the storage clamp of at most 1.5 V is part of
+the ratings: the bare store's figures above cover only its first tone period from empty.
 
 Operating conditions
 --------------------
@@ -108,53 +177,78 @@ Output current and power are averages over the second of two rectified half-cycl
      - Run
    * - Output current into 1.0 V
      - tt
-     - 1.52 uA (at least 1.0)
+     - 1.54 uA (at least 1.0)
      - extracted
      - CI
    * - Output current into 1.0 V
      - slow_cold / fast_hot
-     - 0.54 / 4.12 uA (at least 0.2)
+     - 0.551 / 4.09 uA (at least 0.2)
      - extracted
      - CI
    * - Output current into 1.5 V
      - tt
-     - 1.24 uA
+     - 1.16 uA
      - extracted
      - CI
    * - Power from the harvester
      - tt
-     - 6.00 uW (at most 10)
+     - 6.03 uW (at most 10)
      - extracted
      - CI
    * - Efficiency, output over input power
      - tt
-     - 25.4 %
+     - 25.5 %
      - extracted
      - CI
    * - Charge returned from V_OUT, share of the charge delivered
      - tt
-     - 4.27 %
+     - 4.00 %
      - extracted
      - CI
    * - Rail peak at 0.55 V amplitude, 10 mismatch samples
      - slow_cold
-     - 0.546 V worst (at least 0.40)
+     - 0.544 V worst (at least 0.40)
      - schematic rectifier
      - CI
    * - Ring start, lowest DC rail for full swing, 20 mismatch samples
      - slow_cold
-     - 0.27 V in every sample (at most 0.30)
+     - 0.26 V in every sample, at 0.056 to 0.062 MHz (at most 0.30)
      - schematic ring, extracted loads
      - CI
-   * - Ring start, every corner
+   * - Ring start, every corner, with the ring's rate there
      - tt / slow_cold / fast_hot
-     - 0.17 / 0.27 / 0.15 V
+     - 0.16 / 0.26 / 0.15 V, at 0.062 / 0.059 / 0.73 MHz (at most 0.30 V)
      - schematic ring, extracted loads
      - CI
    * - Reverse leakage from 1.0 V, harvester at rest
      - fast_hot
-     - 7.51 nA (at most 20); 8.01 nA worst of 10 mismatch samples
+     - 7.77 nA (at most 20); 8.35 nA worst of 10 mismatch samples
      - extracted
+     - CI
+   * - Reverse current in weak motion into 1.0 V, most negative settled level
+     - tt / slow_cold / fast_hot
+     - -4.03 / -13.96 / -2.63 nA (at least -20)
+     - extracted
+     - CI
+   * - Reverse current in weak motion into 1.5 V, most negative settled level
+     - tt / slow_cold / fast_hot
+     - -8.70 / -7.06 / -3.84 nA (at least -20)
+     - extracted
+     - CI
+   * - Cold start, empty 100 pF to 1.0 V
+     - tt / slow_cold / fast_hot
+     - 61.8 / 162 / 18.7 us (at most 300)
+     - extracted
+     - CI
+   * - Lockout fall point, V_OUT over the rail where RUN falls (N_OFF), at 1.0 V
+     - tt / slow_cold / fast_hot
+     - 3.75 / 4.03 / 3.87 (at most 4.3)
+     - schematic lockout
+     - CI (``model`` bench)
+   * - CLK's duty at half the rail
+     - tt / slow_cold / fast_hot
+     - 49.1 / 48.8 / 48.2 % (45 to 55)
+     - extracted driver and stages
      - CI
    * - Non-overlap gap of CLK and CLKB at half the rail
      - tt / slow_cold / fast_hot
@@ -168,12 +262,12 @@ Output current and power are averages over the second of two rectified half-cycl
      - CI
    * - Model output at 100 Hz into 1.0 V
      - tt / slow_cold / fast_hot
-     - 1.67 / 0.634 / 4.21 uA (at least 0.2)
+     - 1.56 / 0.557 / 4.16 uA (at least 0.2)
      - model
      - CI
    * - Model against transistors, 20 kHz half-cycle
-     - tt
-     - 10.9 % high (at most 15)
+     - tt / slow_cold / fast_hot
+     - 1.68 / 3.18 / 1.50 % (at most 15)
      - model and extracted
      - CI
 
@@ -184,17 +278,19 @@ Curves
 
    Rail and instantaneous output current over the two half-cycles of the ``halfcycle``
    run at tt, 20 kHz, V_OUT = 1.0 V (extracted, ``make curves``); the figures are
-   averages over the second. The pump starts once the rail passes the ring's start and
-   follows the rail, and the rail holds on C_RAIL through the zero crossing. The
-   negative spikes are current that flows back from V_OUT (design review, finding 18).
+   averages over the second. The pump starts once the lockout lets the clock through
+   and follows the rail. Near 20 us the rail falls below V_OUT/N_OFF, the lockout stops
+   the clock, and the rail holds on C_RAIL through the zero crossing until it rises past
+   the lockout's rise point again. The negative spikes are current that flows back from
+   V_OUT at the clock edges (design review, finding 18).
 
 .. figure:: curve_iout_vout.png
 
    Output current against V_OUT at the three corners (model, ``make curves``), with
-   the transistor figures at tt (extracted, ``make curves``: 1.73, 1.52 and 1.24 uA at
-   0.5, 1.0 and 1.5 V). The model is fitted at 1.0 V. Its output falls with V_OUT about
-   twice as fast as the transistors', so it reads 28 % high at 0.5 V and 10 % low at
-   1.5 V.
+   the transistor figures at tt (extracted, ``make curves``: 1.76, 1.54 and 1.16 uA at
+   0.5, 1.0 and 1.5 V). The model, whose k is fitted at 1.0 V, gives 2.03, 1.56 and
+   1.06 uA there: its output falls with V_OUT about 1.6 times as fast as the
+   transistors'.
 
 .. figure:: curve_iout_amplitude.png
 
@@ -210,7 +306,7 @@ Power by block
 --------------
 
 With a probe in each block's rail over the same half-cycle at tt (extracted,
-``bench/power_blocks.sp`` in ``make curves``):
+``bench/power_blocks.sp`` in ``make curves``, the lockout's RUN driving the mux):
 
 .. list-table::
    :header-rows: 1
@@ -218,21 +314,23 @@ With a probe in each block's rail over the same half-cycle at tt (extracted,
    * - Block
      - Power
    * - ``kahtra_clkgen`` (plate drive and its own switching)
-     - 4.78 uW
+     - 4.79 uW
    * - stage 1 of the pump, from the rail
-     - 0.77 uW
+     - 0.79 uW
    * - ``kahtra_fbr`` (bridge loss, the harvester's power less the rail's loads)
-     - 0.35 uW
+     - 0.34 uW
    * - ``kahtra_rosc``
-     - 0.073 uW
+     - 0.067 uW
    * - ``kahtra_tmux``
-     - 0.022 uW
+     - 0.034 uW
+   * - ``kahtra_lockout``
+     - 0.011 uW
    * - all, from the harvester
-     - 6.00 uW
+     - 6.03 uW
    * - delivered into V_OUT
-     - 1.52 uW
+     - 1.54 uW
 
-The clock driver's share holds the plates' charge transfer, about 4 x 1.52 uA times a
+The clock driver's share holds the plates' charge transfer, about 4 x 1.54 uA times a
 stage's step of roughly 0.5 V (3 uW), and its own taper and plate parasitics, about
 1.8 uW.
 
@@ -240,8 +338,8 @@ Clock
 -----
 
 The ring's frequency and duty at a rail held by a harvester at its amplitude, with the
-pump stages into 1.0 V (``bench/clock_duty.sp`` in ``make curves``, extracted clock
-driver and stages), and the non-overlap gap of the clock driver's own row (CI run):
+pump stages into 1.0 V (``clock_duty``, extracted clock driver and stages, CI run), and
+the non-overlap gap of the clock driver's own row (CI run):
 
 .. list-table::
    :header-rows: 1
@@ -254,43 +352,136 @@ driver and stages), and the non-overlap gap of the clock driver's own row (CI ru
      - CLKB high
      - Gap
    * - tt
-     - 0.571 V
-     - 553 ns (1.81 MHz)
-     - 38.5 %
-     - 339 ns (61.3 %)
-     - 208 ns (37.6 %)
+     - 0.570 V
+     - 547 ns (1.83 MHz)
+     - 50.1 %
+     - 268 ns (49.1 %)
+     - 273 ns (49.8 %)
      - 2.60 ns
    * - slow_cold
-     - 0.533 V
-     - 958 ns (1.04 MHz)
-     - 38.9 %
-     - 591 ns (61.6 %)
-     - 354 ns (36.9 %)
+     - 0.532 V
+     - 950 ns (1.05 MHz)
+     - 50.3 %
+     - 464 ns (48.8 %)
+     - 473 ns (49.7 %)
      - 6.50 ns
    * - fast_hot
-     - 0.639 V
-     - 306 ns (3.27 MHz)
-     - 30.7 %
-     - 209 ns (68.4 %)
-     - 93 ns (30.5 %)
+     - 0.640 V
+     - 315 ns (3.17 MHz)
+     - 50.9 %
+     - 152 ns (48.2 %)
+     - 160 ns (50.8 %)
      - 1.32 ns
 
-Only the ring's nMOS side is starved, so OSC is high for less than 40 % of the period
-and CLK, which follows its inverse, for about 60 %. The shorter CLKB phase still leaves
-the plates far more time than they need to settle at tt.
+Stages 1 to 4 of the ring are starved on their nMOS side and stage 5 is not, so each
+half period holds two slow edges and three fast ones at every corner and the duty stays
+near 50 %. The pump does not settle its plates within a phase: the stage-4 plate stays
+0.10 to 0.15 V from V_OUT through both phases at tt, and k = R_OUT·f·C is near 7 where
+a pump limited by its flying capacitors alone would give 4. Such a switch-limited pump
+moves charge in proportion to the time that each phase conducts, so the duty is held
+to 45 to 55 % at every corner by an own row.
 
 Reverse leakage and the n-well diode
 ------------------------------------
 
 With the harvester at rest and V_OUT at 1.0 V, each stage is a latch that holds two off
-switches across its share of V_OUT. The pump leaks 7.51 nA at fast_hot (extracted, CI
-run), and 8.01 nA worst over 10 mismatch samples. The n-well to substrate diode of the
+switches across its share of V_OUT. The pump and the lockout's divider together leak
+7.77 nA at fast_hot (extracted, CI run), and 8.35 nA worst over 10 mismatch samples; the
+divider's share is 0.25 nA (the lockout cell alone, design notes). The n-well to substrate diode of the
 stages' wells is in neither the transistor model nor the extraction. Each stage's well
 is 10.4 x 7.8 um (81 um², 36.4 um of edge, from the drawn GDS). With all four wells
 reverse-biased by the full 1.0 V, which bounds the real case (their wells sit on P1, P2,
 P3 and VOUT), the kit's n-well to substrate diode (the one of its isolation box model,
 the only such diode it has) gives 18 pA at fast_hot (``bench/nwell_leak.sp`` in
 ``make curves``), so the diode adds less than 0.01 % to the simulated leakage.
+
+Lockout and weak motion
+-----------------------
+
+The stages are reversible. While the ring runs and the pump's open-circuit output (about
+4.7 times the rail, less than 5 because of the plate parasitics) is below V_OUT, a
+running clock carries charge from the storage capacitor back into the rail, where the
+clock driver burns it. Before the lockout, a steady input that held the rail at 0.197 V
+drew 43 nA from 1.0 V at fast_hot. ``kahtra_lockout`` compares the rail with V_OUT/4,
+taken from four pMOS diodes with their own wells and a 1:3 MIM divider, and its RUN
+output holds CK low through the mux while the rail is below V_OUT/N_OFF. The mux changes
+CK only while the selected clock is low, so the clock driver never sees a cut pulse. The
+ring keeps running, so the ring's start is unchanged, and a stopped pump is the latched
+chain of the leakage figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Source
+   * - Fall point N_OFF (V_OUT over the rail), V_OUT 1.0 V
+     - 3.75 / 4.03 / 3.87 at tt / slow_cold / fast_hot (at most 4.3, so that the fall point lies
+       above the pump's break-even of a 4.73 gain at fast_hot)
+     - schematic lockout, CI (``model`` bench)
+   * - Rise point, above the fall point
+     - 39 to 114 mV over the corners and V_OUT of 1.0 and 1.5 V (at least 30, because
+       stopping the clock lifts the rail by 18 to 19 mV)
+     - schematic lockout, cell alone (design notes)
+   * - Current from VOUT
+     - 0.25 nA at fast_hot and 1.0 V, 1.65 nA at fast_hot and 1.5 V (at most 2)
+     - schematic lockout, cell alone (design notes)
+   * - Power from the rail at a 0.57 V rail, V_OUT 1.0 V
+     - 18 nW at tt (at most 50)
+     - schematic lockout, cell alone (design notes)
+   * - Delay of RUN, rail step from 0.36 to 0.20 V and back, V_OUT 1.0 V
+     - falls after 3.4 us at tt and 0.86 us at fast_hot, rises after 0.70 and 0.65 us
+     - schematic lockout, cell alone (design notes)
+
+With an empty storage capacitor the tap is near 0 V, a pull-up on the tap holds RUN high
+from the ring's start, and cold start runs as before the lockout. The fall delay misses
+the plan's 1 us at tt; a weak-motion level or a 100 Hz tone moves the rail far more
+slowly.
+
+The ``weak`` bench steps a steady harvester level, in one transient, from a pumping
+level down through the reversal band to below the ring's start and back up (levels of
+0.40, 0.30, 0.27, 0.24 and 0.21 times V_OUT, 0.14 V, then 0.24, 0.30 and 0.36 times
+V_OUT), so the chain is latched when the lockout stops the clock and the hysteresis is
+crossed both ways. Each level's mean output current is taken over whole clock periods in
+the second half of its hold. The most negative settled level at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Into 1.0 V
+     - Into 1.5 V
+     - Largest count of RUN toggles at a level
+   * - tt
+     - -4.03 nA at the 0.14 V level
+     - -8.70 nA at the 0.14 V level
+     - 3 (the first level's start) and 1
+   * - slow_cold
+     - -13.96 nA at the 0.30 V level, RUN high
+     - -7.06 nA at the 0.315 V level
+     - 3 and 3, both in the first level's start
+   * - fast_hot
+     - -2.63 nA at the 0.14 V level
+     - -3.84 nA at the 0.14 V level
+     - 1 and 1
+
+All hold the limit of -20 nA, the specification's leakage at rest (``weak`` and
+``weak_1v5``, extracted, CI run). A stopped chain leaks about 2 nA at fast_hot, and the
+most negative levels are the one below the ring's start, where the rail still falls, and
+at slow_cold the 0.30 V level, where the lockout lets the clock run but the ring is so
+slow at a 0.30 V rail that the clock driver leaves both phases low for microseconds
+(design notes).
+
+With RUN tied high (the fault ``run_tied_high``), the same bench at fast_hot reads
+-41.5 nA into 1.0 V.
+
+Cold start
+----------
+
+From an empty 100 pF stand-in for the storage capacitor with no clamp, the harvester at
+its amplitude (20 kHz tone), V_OUT reaches 1.0 V in 61.8 / 162 / 18.7 us at tt, slow_cold
+and fast_hot (``coldstart``, extracted, CI run; at most 300 us). A larger store charges in
+proportion to its capacitance.
 
 Test mode and the self-test counter
 -----------------------------------
@@ -330,54 +521,62 @@ over whole clock periods.
   C_RAIL: C_RAIL · dV_RAIL/dt = I_BR − I_RAIL.
 - The rail's load: I_RAIL = 5 · I_OUT + I_Q(V_RAIL), where I_Q is mostly the clock
   driver's own switching.
-- The pump: I_OUT = (5 · V_RAIL − V_OUT) / R_OUT while V_RAIL exceeds V_START, else 0,
-  with R_OUT = k / (f(V_RAIL) · C).
+- The pump: I_OUT = (5 · V_RAIL − V_OUT) / R_OUT while V_RAIL exceeds V_START and the
+  lockout's fall point V_OUT/N_OFF, else 0, with R_OUT = k(V_RAIL) / (f(V_RAIL) · C).
 
 The ``model`` bench fits it at each corner from block runs: ΔV_BR on a grid of dc
-harvester levels and rail currents from a ``kahtra_fbr`` run; f(V_RAIL), I_Q(V_RAIL)
-and V_START (the mean rail of the first of six full-swing periods) from one run of the
-ring with its real loads on a rail ramped at 3 mV/us through its start; and
-k = R_OUT · f · C from the same run's top, where the rail is held near the amplitude
-with C_RAIL and the 500 ohm in circuit. C is the stage's drawn MIM area at the kit's
-nominal 1.5 fF/um² (7.99 pF), and C_RAIL likewise (101 pF). A ring that never starts, or a
-pump that delivers nothing at the top, gives I_OUT = 0.
+harvester levels and rail currents from a ``kahtra_fbr`` run; f(V_RAIL), I_Q(V_RAIL),
+V_START (the mean rail of the first of six full-swing periods) and k(V_RAIL) from one run
+of the ring with its real loads and the pump into 1.0 V on a rail ramped at 3 mV/us
+through its start and then held near the amplitude; and N_OFF from a run of
+``kahtra_lockout`` on a slowly ramped rail. k = (5 · V_RAIL − V_OUT) · f · C / I_OUT is
+taken in bins of 25 mV of the mean rail, only above the lockout's fall point, and is
+held at its lowest and highest fitted points beyond them, never extrapolated: near the
+pump's break-even, which lies below the fall point, k changes sign. C is the stage's
+drawn MIM area at the kit's nominal 1.5 fF/um² (7.99 pF), and C_RAIL likewise (101 pF).
+A ring that never starts gives I_OUT = 0.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - V_START
-     - k
+     - N_OFF
+     - k at the lowest and highest bin
      - f at the ramp's top
      - I_Q at the ramp's top
-     - ΔV_BR at 10 uA
    * - tt
      - 0.204 V
-     - 6.89
-     - 1.83 MHz at 0.578 V
-     - 7.62 uA
-     - 5.3 mV at 0.60 V
+     - 3.75
+     - 29.3 at 0.280 V, 6.85 at 0.577 V
+     - 1.85 MHz at 0.578 V
+     - 7.72 uA
    * - slow_cold
-     - 0.267 V
-     - 8.25
-     - 1.07 MHz at 0.543 V
-     - 3.49 uA
-     - 8.4 mV at 0.56 V
+     - 0.269 V
+     - 4.02
+     - 24.6 at 0.269 V, 8.23 at 0.540 V
+     - 1.08 MHz at 0.543 V
+     - 3.53 uA
    * - fast_hot
-     - 0.156 V
-     - 6.33
-     - 3.18 MHz at 0.619 V
-     - 19.3 uA
-     - 3.7 mV at 0.70 V
+     - 0.155 V
+     - 3.87
+     - 10.9 at 0.272 V, 6.20 at 0.618 V
+     - 3.12 MHz at 0.619 V
+     - 19.0 uA
 
-The figures are those of the model runs in ``make curves``; the full tables f(V_RAIL),
-I_Q(V_RAIL) and ΔV_BR are in each run's ``fit.txt``. k is near 7 where a pump limited by
-its flying capacitors alone would give about 4. It absorbs the plate parasitics and,
-most likely, the switches' incomplete settling in weak inversion.
+The figures are those of the model runs in the CI run; the full tables are in each run's
+``fit.txt``. k rises as the rail falls, because the switches' drive falls with the rail.
+Against the transistors over the 20 kHz half-cycle the model reads 1.68 / 3.18 / 1.50 % apart at
+tt, slow_cold and fast_hot (CI run).
 
-The model reads 10.9 % high at tt against the transistors over the 20 kHz half-cycle,
-closest on the rising half and high on the falling half, where the transistor pump's
-gain falls at a low rail. Away from V_OUT = 1.0 V it departs further (curves above).
+.. figure:: curve_frequency.png
+
+   Output current against the harvester's frequency from 10 Hz to 100 kHz at tt, 0.6 V
+   amplitude, into 1.0 V (model, ``make sweep``). The output is flat to 20 kHz, which
+   is why one half-cycle of a 20 kHz tone stands for a slower vibration. Above it the
+   rail holds on C_RAIL through the zero crossings and the output rises, where a
+   half-cycle holds only 9 to 45 clock periods and the model's means over whole periods
+   are a coarse description.
 
 Layout
 ------
@@ -397,5 +596,5 @@ Layout
 
 Both are drawn by Magic scripts under ``layout/`` with the kit's device generators, are
 clean in the kit's KLayout DRC and in netgen LVS, and are simulated from their extracted
-netlists (capacitance only) in every whole-circuit run. The bridge, ring and test mux are
-not drawn yet.
+netlists (capacitance only) in every whole-circuit run. The bridge, ring, lockout and
+test mux are not drawn yet.

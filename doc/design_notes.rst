@@ -240,7 +240,12 @@ VDD_T 1.08 V (ss_cold_lowt); ff at 70 C with 0.55 V (ff_hot_low); ss at 0 C and
 and sf and fs at 27 C and 0.6 V for the stage and the clock driver. Every row is
 judged at every crossing, so rows that the specification sets at one corner alone
 (leak at fast_hot, rail_peak at slow_cold) show here at the others too. The table
-below is written by the script from that run, failures included.
+below is written by the script from that run, failures included. It is the run of
+2026-12-22, before the ring's duty change, the gated mux and the lockout, and has not
+been rerun since (``signoff/pending``). Of the changed blocks only the ring's duty was
+run at crossings, by ``signoff sim bench/crossings/kahtra.toml clock_duty`` on the final
+tree: CLK's duty is 48.5 % at sf, 49.3 % at fs, 48.8 % at ss_cold_lowt and 48.5 % at
+ff_hot_low (45 to 55 % at every corner), with periods of 513, 577, 950 and 355 ns.
 
 .. crossings table, written by bench/crossings.tcl
 
@@ -616,3 +621,297 @@ not settle the plates within a phase (see "Leak: margin on the stage switches"),
 pump's output falls with V_OUT more slowly than that of a pump limited by its flying
 capacitors, which is the form the specification gives the model. No fix: the model is judged at 1.0 V, and the datasheet's curve shows the
 departure.
+
+Ring: a duty of 60 % from starving one side
+-------------------------------------------
+
+Only the nMOS side of the ring's stages was starved, so every falling edge was slow and
+every rising edge fast. A node's high time then holds three slow edges of the five
+stages and its low time two, and CLK's duty at half the rail was 61 % at tt and 68 % at
+fast_hot, which a switch-limited pump pays for in output current (design review,
+finding 28). Fix: stage 5 is left unstarved, so each half period holds two slow edges of
+stages 1 to 4 and three fast ones, whatever the corner, and the rhigh bias goes from
+1400 to 2000 um to keep the period near 550 ns at tt. ``clock_duty`` (signoff sim, RUN
+on the rail) gives CLK 49.0 % at tt, 48.8 % at slow_cold and 48.2 % at fast_hot, with
+periods of 547, 950 and 315 ns; a hand edit of the netlist with the old rhigh gave a
+period of 426 ns at tt. ``clock_duty`` is now a CI bench with its own row (45 to 55 %
+at every corner). A divide-by-two was not taken because it halves the clock and would
+need the ring twice as fast at its start, and a ring starved on both sides needs a pMOS
+mirror and a fourth device in every stage's stack at a 0.26 V rail.
+
+Osc_start: the full-swing test set a rate floor
+-----------------------------------------------
+
+``osc_start`` asked for the sixth rise within 100 us at each level, which passes only a
+ring faster than about 60 kHz. At slow_cold the new ring runs at 45 kHz at 0.25 V,
+59 kHz at 0.26 V and 79 kHz at 0.27 V (signoff sim), so the test decided between 0.26 and
+0.27 V by rate, not swing (design review, finding 31). Fix: three full-swing periods
+within 90 us, which accepts a ring of about 51 kHz, and the bench prints the ring's rate
+at the level it reports (fosc_mhz). It reports 0.26 V with 0.059 MHz at slow_cold and
+0.15 V with 0.73 MHz at fast_hot (signoff sim). The floor stays, now written in the
+deck: a ring slower than 51 kHz still counts as not started.
+
+Lockout: the first comparator
+-----------------------------
+
+The lockout compares the rail with V_OUT/4. The tap comes from four diode-connected pMOS
+with each bulk on its own source, so the four are equal two-terminal devices and the tap
+is V_OUT/4 at any current (0.2500 V from 1.0 V at every corner, cell alone with no
+load). With L = 100 um they draw 1.6 nA from 1.5 V at fast_hot and 0.4 pA from 1.0 V at
+slow_cold. At those currents the gate leakage of the comparator's input moves the tap:
+0.13 pA at a 0.25 V gate on a 2 x 2 um device at tt, which pulled a first stack of
+eight devices of L = 10 um (1.8 pA) down to 0.235 V. A 1:3 MIM divider beside the stack
+holds the ratio while V_OUT moves. The stack of L = 100 um carries 10 pA at tt and
+230 pA at fast_hot from 1.0 V, against about 0.2 and 4 pA of gate leakage scaled from
+those runs to the input device (W 0.3, L 24 um), a tap about 1 % low.
+
+The first comparator was an nMOS pair with a pMOS mirror and an inverter on its output,
+the tail on the rail or on the tap. Its fall point read N_OFF of 3.0 to 4.95 over the
+corners and never switched at slow_cold (the cell alone on a ramped rail, sandbox runs,
+not kept). Causes: below 0.4 V this kit's pMOS is 50 to 75 times weaker than its nMOS
+at the same gate voltage (2.4 nA against 15 nA at 0.15 V and W/L = 1 at tt), so the
+mirror could not carry the tail current and the pair's drains fell to the tail, and the
+inverter switched near the pair's low level, not where X equals Y. Fix: a long, narrow
+pair (W 0.3, L 24 um) whose Vgs exceeds the wide mirror's (W 8, L 1 um) Vsg, a tail on
+the tap so that its current follows V_OUT and not the rail, and a second stage matched
+to the first (XM6 as the mirror, XM7 half the tail), which switches where X equals Y. A
+further fault at slow_cold: output inverters with L = 0.13 um nMOS left RUN at 0.05 V on
+a 0.18 V rail; they are now L = 0.5 um with the pMOS ratioed up. With V_OUT at 0 the
+tail is off, and XST, a pMOS on the tap, holds Z and so RUN high. The lockout has no
+self-biased reference or current: its bias is the tap, so it has no start-up state of
+its own and no start-up row.
+
+On the cell alone, with the rail ramped slowly from a source (sandbox runs with the
+hysteresis device drawn as one finger of 12 um, since split into two of 6 um), RUN fell
+and rose at these ratios of V_OUT to the rail:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - V_OUT
+     - N_OFF (fall)
+     - N_ON (rise)
+     - Hysteresis
+     - From RAIL at 0.57 V
+     - From VOUT
+   * - tt
+     - 1.0 V
+     - 3.76
+     - 3.27
+     - 39 mV
+     - 32 nA
+     - 12 pA
+   * - tt
+     - 1.5 V
+     - 3.85
+     - 3.13
+     - 90 mV
+     - 184 nA
+     - 0.34 nA
+   * - slow_cold
+     - 1.0 V
+     - 4.06
+     - 3.50
+     - 39 mV
+     - 4.9 nA
+     - 0.5 pA
+   * - slow_cold
+     - 1.5 V
+     - 3.81
+     - 3.28
+     - 64 mV
+     - 98 nA
+     - 34 pA
+   * - fast_hot
+     - 1.0 V
+     - 3.87
+     - 3.01
+     - 75 mV
+     - 97 nA
+     - 0.25 nA
+   * - fast_hot
+     - 1.5 V
+     - 3.96
+     - 3.05
+     - 114 mV
+     - 279 nA
+     - 1.65 nA
+
+Every fall point lies at N_OFF of at most 4.3, above the pump's break-even, and every
+rise at least 30 mV higher. The rail draw at the typical peak is 18 nW (at most 50). The
+comparator's bias follows the tap, so it grows at 1.5 V and at fast_hot: 0.16 uW from
+the rail at fast_hot into 1.5 V. The sheet was laid out by a drafting script outside the
+project that placed each wire and checked every pin against the netlist; the schematic
+is the source from then on and is edited by hand.
+
+Lockout: response time
+----------------------
+
+The plan asks RUN to follow the rail within 1 us. On the cell alone (sandbox runs), a
+rail step from 0.36 to 0.20 V with V_OUT at 1.0 V drops RUN after 3.4 us at tt and
+0.86 us at fast_hot, and a step back up raises it after 0.70 and 0.65 us. At slow_cold
+the tail carries about 0.5 nA and the pair's source node settles over some 15 us after
+the rail first rises (a waveform read of the weak bench's first level). Not mended: a
+faster tail costs rail current at fast_hot and 1.5 V, where the comparator already
+draws 0.16 uW. A weak-motion level and a 100 Hz tone change the rail far more slowly,
+and ``weak`` holds its first level 20 us so that the lockout has started.
+
+Weak: settling and the waveform of one level
+--------------------------------------------
+
+A longer run of the first ``weak`` deck at fast_hot into 1.0 V (holds of 60 to 80 us,
+mean output current over 5 us windows, a run by hand outside signoff) showed how a level
+settles once the lockout has stopped the clock. Each step down draws a transient of
+-20 to -60 nA for the first 5 us, as the stopped chain's nodes follow the rail's step
+through the flying capacitors, and then the current settles to within 0.2 nA of its
+final value 10 to 15 us after the step: -1.8 nA at a 0.262 V rail, -1.9 at 0.227 V,
+-2.0 at 0.186 V, -2.2 at 0.129 V (after 35 us, as the unloaded rail still falls below the
+ring's start) and -2.4 at 0.067 V. At the 0.27 V level (rail 0.294 falling to 0.262 V)
+RUN fell once during the step, P3 sat at 0.836 V and the current read -20.5, -5.0, -2.0
+and then -1.8 nA in the 5 us windows that followed. Fix in the bench: each stopped level
+is held 20 us and judged on its second half, the level below the ring's start 30 us,
+and the bench prints the difference between the third and fourth quarters of each
+draining level (drift_max_na).
+
+Weak and coldstart: a timestep too small
+----------------------------------------
+
+``weak`` at tt into 1.5 V and ``coldstart`` at tt stopped with "timestep too small"
+at the harvester node (2.6 us and 10.4 us into the run) with steps of at most 10 ns.
+Fix: steps of at most 5 ns, as ``halfcycle`` uses; ``weak`` at tt into 1.5 V then ran
+in 11.6 CPU-minutes (signoff sim), against about 6 at fast_hot into 1.0 V with 10 ns.
+
+Weak: the slow clock at slow_cold
+---------------------------------
+
+At slow_cold into 1.0 V, ``weak`` (signoff sim) reads its most negative level at the
+0.30 V harvester level, -13.9 nA, with RUN high. A waveform read of that level shows the
+cause: the ring at a 0.30 V rail at slow_cold runs at about 100 kHz, CK takes some 2 us
+to rise, and the clock driver leaves CLK and CLKB both low for microseconds, in which
+the last stage's switches conduct from V_OUT back towards P3. The row holds (at least
+-20 nA), with 6 nA to spare. Not mended in this work: the clock driver's non-overlap
+latch at a 0.30 V rail at slow_cold is the place to look.
+
+Test mux: gating the clock without a cut pulse
+----------------------------------------------
+
+The mux's NAND-NAND output (the selected clock) now feeds a static latch, transparent
+while that clock is low, and a NAND and inverter that give CK, so RUN can change CK only
+while the selected clock is low. ``tmux_gate`` (signoff sim, the mux with the ring, the
+clock driver and four stages on a 0.30 V rail, RUN toggled four times at phases that do
+not line up with the clock) gives no CK edge while RUN is low at tt, slow_cold and
+fast_hot, and every CK pulse full length: the shortest 465.8 ns at tt, 2208 ns at
+slow_cold and 189.3 ns at fast_hot against 465.8, 2226 and 189.4 ns unbroken. Two
+findings of that run. A RUN fall that reaches the latch within its setup time before
+the selected clock rises is taken one period late, so one more whole pulse passes; at
+slow_cold on 0.30 V the latch takes about 1.5 us to capture RUN, limited by its pMOS.
+The deck counts that pulse as allowed and prints a note. And at slow_cold on a 0.30 V
+rail the clock driver never drives CLKB high, with the old mux as well: its second NOR
+does not respond within CK's 2 us high phase. At a 0.35 V rail every figure is met. The
+mux draws 0.034 uW at tt, against 0.022 uW before (``bench/power_blocks.sp`` run by hand
+with signoff's headers).
+
+Model: k against the rail
+-------------------------
+
+One k, fitted near the rail's peak, read 10.9 % high at tt and 23.2 % at slow_cold,
+because a switch-limited pump's k rises as the rail falls (design review, finding 29).
+k is now a table against the mean rail, in bins of 25 mV from the lockout's fall point
+up, from the same ramped ring run. In runs of the model bench (signoff sim) on the tree
+before the ring's duty change, with the lockout cell, k ran from 29.8 at a
+0.278 V rail to 6.9 at 0.578 V at tt, and the agreement was 0.88 % at tt, 3.37 % at
+slow_cold and 0.16 % at fast_hot. The lowest bins at slow_cold come from single periods
+at the ring's start (k of 30 to 114 between 0.267 and 0.333 V), where the pump starts
+from rest on the ramp; they are kept, and the agreement there is within the row. A bin
+whose k is not positive and finite is dropped, and the fit stops with an error when no
+bin above the fall point is left while the ring starts; under the rhigh fault the model
+still reads 0.144 uA at slow_cold and the row fails on its value. The model keeps the
+ring's quiescent current below the fall point, which holds the clock driver's own
+switching that a stopped clock does not draw, so it reads the rail's load a little high
+there. The CI run's figures are in the datasheet.
+
+CI: a cosim run passed its 30 minutes
+-------------------------------------
+
+The first CI run of this work (``.ci/run`` on a fresh clone, 2026-12-23, with a
+``make sweep``, a ``make curves`` and the over-range runs sharing the 8 cores) stopped
+``cosim`` at fast_hot after signoff's 30 minutes, so cosim_count and cosim_rail had no
+value there and the run ended in an error; every other row of ``signoff/kahtra.toml``
+was met. The same run's cosim took 27 minutes at tt and 16 at slow_cold, against 7.5 and
+5 minutes in the CI run of 2026-12-22, with up to 15 simulations on the 8 cores. Fix:
+``weak``, ``coldstart``, ``cosim`` and ``model`` may run up to 60 minutes, and the next
+CI run had only the tail of the ``make curves`` run beside it. Its times are in "Run
+times of this work".
+
+Run times of this work
+----------------------
+
+Wall time of each run of ``signoff/kahtra.toml`` in the second CI run of this work
+(``.ci/run`` on a fresh clone, 2026-12-23, 8 cores, up to 8 runs at once, with the tail
+of a ``make curves`` run beside it for its first 55 minutes), read from the run folders'
+file times:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow_cold
+     - fast_hot
+     - Other runs
+   * - halfcycle
+     - 372 s
+     - 223 s
+     - 593 s
+     - 292 s into 1.5 V; 197 to 235 s for each of 10 samples
+   * - osc_start
+     - 424 s
+     - 267 s
+     - 971 s
+     - 211 to 275 s for each of 20 samples
+   * - cosim
+     - 1480 s
+     - 958 s
+     - 1972 s
+     -
+   * - model
+     - 913 s
+     - 583 s
+     - 1481 s
+     -
+   * - weak, into 1.0 V
+     - 396 s
+     - 269 s
+     - 617 s
+     -
+   * - weak, into 1.5 V
+     - 683 s
+     - 541 s
+     - 907 s
+     -
+   * - coldstart
+     - 365 s
+     - 484 s
+     - 182 s
+     -
+   * - clock_duty
+     - 62 s
+     - 38 s
+     - 109 s
+     -
+   * - leak
+     -
+     -
+     - 10 s
+     - 6 to 9 s for each of 10 samples
+
+The spec check of ``signoff/kahtra.toml`` took 3058 s, against about 20 minutes in the
+CI run of 2026-12-22, and the whole CI run took 64 min 11 s wall and 350 CPU-minutes and exited 0, with every
+configuration ending in SIGNOFF PASS; the six planted faults of ``signoff/kahtra.toml``
+took 610 s together. The new benches (``weak`` six
+runs, ``coldstart`` three, ``clock_duty`` three) and the model's two extra halfcycles
+add about 90 CPU-minutes. ``cosim`` also takes two to three times its earlier 448 s at
+tt and 664 s at fast_hot, more than the cores shared with ``make curves`` explain; the
+gated mux's latch is the one change on its path, and no run here has isolated the cause.
+The run is over the plan's 30 minutes on 8 cores.

@@ -7,8 +7,12 @@ Finding 14 is case 1 of a second review of the plan, which read the plan and sim
 nothing; the fix here was simulated. Findings 15 to 21 are those of the review of the
 first cut in the same document, which read the first cut's netlists, benches and
 ``halfcycle`` waveforms at tt, and findings 22 to 26 those of its review of the updated
-plan, which simulated nothing. Each finding gives the failing case, its severity,
-the fix taken into the design, and the test or run in this project that covers it.
+plan, which simulated nothing. Findings 27 to 31 are those of its review of the
+signed-off design, which read the netlists, benches and waveforms and made runs of its
+own outside CI, and findings 32 to 35 those of its review of the lockout plan, whose
+schematic runs were averaged over 15 to 30 us. Each finding gives the failing case, its
+severity, the fix taken into the design, and the test or run in this project that
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -166,9 +170,9 @@ the fix taken into the design, and the test or run in this project that covers i
    * - 20
      - The ring's duty cycle is about 60/40.
      - Minor
-     - None required. The datasheet gives the duty at each corner: CLK high 61 % at tt
-       and slow_cold and 68 % at fast_hot.
-     - ``bench/clock_duty.sp`` in ``make curves``
+     - None at first, on the premise that the plates settle in each phase, which
+       finding 28 withdrew. The duty is now 48 to 49 % at every corner (finding 28).
+     - ``clock_duty`` at every corner (own row)
    * - 21
      - The leaf schematics are rows of devices joined by labels.
      - Minor
@@ -214,3 +218,86 @@ the fix taken into the design, and the test or run in this project that covers i
      - ``halfcycle`` prints reverse_share_pct, held by the own row ``reverse_share``
        at tt (at most 5 %).
      - ``reverse_share`` in the full run
+   * - 27
+     - The pump runs backward in weak motion: while the ring runs and the pump's
+       open-circuit output (about 4.7 times the rail) is below V_OUT, the reversible
+       stages carry charge from V_OUT back into the rail. At fast_hot a steady input
+       that holds the rail at 0.197 V drew 43 nA from 1.0 V.
+     - Blocks the product (the deciding reverse-current fault in motion)
+     - ``kahtra_lockout`` holds CK low through the mux while the rail is below
+       V_OUT/N_OFF; the ring keeps running. ``weak`` steps a steady harvester level
+       down through the band and back up and prints the most negative settled mean
+       output current. The fault ``run_tied_high`` wires the mux's RUN to the rail.
+     - ``weak`` and ``weak_1v5`` at every corner, ``weak_fast`` and the fault
+       ``tests/faults/run_tied_high.patch`` (full run)
+   * - 28
+     - The plates never settle; the pump is switch-limited (k near 7), so the clock's
+       61/38 duty cost about 8 % of the output at tt and 17 % at fast_hot, and the
+       datasheet said the plates settle in time.
+     - Costs output current; a false statement in the datasheet
+     - Stage 5 of the ring is unstarved, so each half period holds two slow edges and
+       CLK's duty is 48 to 49 % at every corner; the datasheet's statement is
+       corrected. Boosted switch gates stay the next lever.
+     - ``clock_duty`` at every corner (own row, 45 to 55 %); ``halfcycle``
+   * - 29
+     - The model's single k, fitted at the rail's peak, read 10.9 % high at tt and
+       23.2 % at slow_cold.
+     - Costs margin on model_agree; misleads at the slow corner
+     - k is fitted as a table against the rail from the same ramped ring run, with
+       R_OUT = k/(f·C) kept; the model bench runs its own transistor halfcycle at
+       every corner.
+     - ``model`` at every corner, model_agree at tt and the own rows
+       ``model_agree_slow`` and ``model_agree_fast`` (full run);
+       ``tests/test_model_fit.tcl``
+   * - 30
+     - The pMOS-bulk fault was caught by a missing figure: ``leak`` printed no ileak_na
+       when every stage ended balanced.
+     - Minor (a fault caught for the wrong reason)
+     - ``leak`` always prints ileak_na, and prints the count of balanced stages and the
+       current's drift over its last 1 ms as figures of their own.
+     - ``leak`` and the own rows ``leak_balanced`` and ``leak_settled``; the fault
+       ``pmos_bulk_vss`` on spec:leak; ``tests/test_leak.tcl``
+   * - 31
+     - ``osc_start`` required six rises within 100 us, a frequency floor as well as full
+       swing, and printed no rate.
+     - Minor
+     - The bench prints the ring's rate at the level it reports (fosc_mhz) and asks for
+       three full-swing periods within 90 us, which accepts a ring of 51 kHz; the floor
+       is written in the deck.
+     - ``osc_start`` at slow_cold (osc_start, 20 samples) and every corner
+       (osc_startup)
+   * - 32
+     - A lockout band of V_OUT/4.5 with hysteresis below it straddles the pump's
+       break-even (a 0.2116 V rail into 1.0 V at fast_hot, gain 4.73), so a vibration
+       fading to 0.23 V keeps the clock running and loses 46 nA.
+     - Blocks the weak rows
+     - RUN falls at V_OUT/N_OFF on the loaded rail with N_OFF of 3.75 to 4.03 over the
+       corners into 1.0 V (at most 4.3; ``model`` bench, CI run) and rises above it. ``weak`` enters its levels from above,
+       stepping down from a pumping level, and from below on the way back up.
+     - ``weak`` at every corner; the lockout's fall point in the ``model`` bench
+       (lockout_n_off) at every corner; the threshold table in the design notes
+   * - 33
+     - Stopping the clock lifts the rail by 18 to 19 mV; with 10 mV of hysteresis RUN
+       would start and stop without end at a steady level.
+     - Costs margin; can hang ``weak``
+     - Hysteresis of 39 to 114 mV, set by a switched extra mirror device (1.5 times the
+       mirror) in the comparator's first stage. ``weak`` prints the count of RUN
+       toggles at each level and its largest (toggles_max).
+     - ``weak`` (toggles); the threshold table in the design notes
+   * - 34
+     - A weak level at which RUN is low from the start begins with the chain unlatched
+       and reads a false -30 nA over a short hold.
+     - Blocks the weak row falsely
+     - ``weak`` starts with a pumping level and steps its levels in one transient, so
+       the chain is latched when the clock stops; each stopped level is held 20 us and
+       judged on its second half, from the settling run in the design notes.
+     - ``weak``; "Weak: settling and the waveform of one level" in the design notes
+   * - 35
+     - The model's k table crosses a pole below the lockout: with the factor 5 and a
+       real gain of 4.73, k changes sign between a 0.200 and a 0.2116 V rail at fast_hot.
+     - Costs margin on the model rows
+     - k is fitted and used only above the lockout's fall point, held at its lowest
+       fitted point between the fall point and that point and at its highest above,
+       never extrapolated, and the model gives no output below the fall point.
+     - ``model`` at every corner; the k table's cases with a sign change and with no
+       usable bin in ``tests/test_model_fit.tcl``

@@ -5,47 +5,52 @@ electromagnetic or magnetostrictive vibration harvester (a sine of 0.55 to 0.7 V
 behind 500 ohm) and charges the storage capacitor of a batteryless sensor chip at 1.0 V,
 with no external capacitor. A cross-coupled CMOS bridge rectifies the harvester into a
 rail that is not smoothed at the vibration frequency. A current-starved ring oscillator on
-that rail clocks a four-stage cross-coupled charge pump at about 1.7 MHz, far above the
-input frequency, so the pump draws its charge straight from the rectified half-waves.
+that rail clocks a four-stage cross-coupled charge pump at about 1.8 MHz with a 50 %
+duty, far above the input frequency, so the pump draws its charge straight from the
+rectified half-waves. A lockout stops the clock while the rail is too low for the output
+voltage, where the reversible pump would carry the stored charge back into the rail.
 
 ```
- harvester  AC1 ──┐                                       TEST_EN  TCLK   VDD_T (1.2 V test domain)
- sine, 500R AC2 ──┤                                           │      │
-            ┌─────┴─────┐ RAIL  ┌────────┐ OSC   ┌────────────┴──────┴─┐ CK  ┌───────────┐ CLK, CLKB ┌──────────────┐
-            │ fbr       ├───┬──►│ rosc   ├──────►│ tmux                ├────►│ clkgen    ├──────────►│ 4 x cp_stage ├──► VOUT
-            │ + C_RAIL  │   │   └────────┘       │ mux, level shifter  │     │ non-overl.│           │ MIM flying C │
-            └───────────┘   └─ supplies rosc, the rail side of tmux, clkgen and the stages ─────────────────────┘
-                                                     └─► OSC_T ─► counter (SystemVerilog, VDD_T) ◄─ WIN, RST_N
+ harvester  AC1 ──┐                                        TEST_EN  TCLK   VDD_T (1.2 V test domain)
+ sine, 500R AC2 ──┤                                            │      │
+            ┌─────┴─────┐ RAIL  ┌────────┐ OSC    ┌────────────┴──────┴─┐ CK  ┌───────────┐ CLK, CLKB ┌──────────────┐
+            │ fbr       ├──┬───►│ rosc   ├───────►│ tmux                ├────►│ clkgen    ├──────────►│ 4 x cp_stage ├──┬─► VOUT
+            │ + C_RAIL  │  │    └────────┘        │ mux, level shifter, │     │ non-overl.│           │ MIM flying C │  │
+            └───────────┘  │    ┌──────────┐ RUN  │ CK held while RUN=0 │     └───────────┘           └──────────────┘  │
+                           ├───►│ lockout  ├─────►│                     │                                               │
+                           │    └────▲─────┘      └─────────┬───────────┘                                               │
+                           │         └─────────────────────────────────────── VOUT ─────────────────────────────────────┘
+                           └─ supplies rosc, lockout, the rail side of tmux, clkgen and the stages
+                                                            └─► OSC_T ─► counter (SystemVerilog, VDD_T) ◄─ WIN, RST_N
 ```
 
 ## Results
 
 Every figure below was made by the CI run `.ci/run` of this tree on a fresh clone on
-2026-12-22, which runs `signoff run` on the three configurations in `signoff/`. In the
+2026-12-23, which runs `signoff run` on the three configurations in `signoff/`. In the
 whole-circuit runs (`signoff/kahtra.toml`) `kahtra_cp_stage` and `kahtra_clkgen` are
 simulated from their extracted layouts (capacitance only), and `kahtra_fbr`,
-`kahtra_rosc` and `kahtra_tmux` from their schematics, as the run's notes say. The two
-drawn blocks' own rows are on their extracted netlists alone. The model rows come
-from the real-number model (`model/kahtra_model.sv`), fitted at each corner by the
-`model` bench from runs of the same netlists. All three configurations end in SIGNOFF
-PASS. The run took 23 min 46 s wall and 103 CPU-minutes on 8 cores. Its pending list
-held one row, the datasheet, which came after the run with this README's figures; the
-list is now empty.
+`kahtra_rosc`, `kahtra_lockout` and `kahtra_tmux` from their schematics, as the run's
+notes say. The two drawn blocks' own rows are on their extracted netlists alone. The
+model rows come from the real-number model (`model/kahtra_model.sv`), fitted at each
+corner by the `model` bench from runs of the same netlists. All three configurations end in SIGNOFF PASS. The run took 64 min 11 s wall and
+350 CPU-minutes on 8 cores, with the tail of a `make curves` run beside it for its first
+55 minutes, which is over the 30 minutes that CI aims at (`signoff/pending`).
 
 | Row | Limit | Corner | Figure | Bench | Status |
 |---|---|---|---|---|---|
-| iout_typ | at least 1.0 uA | tt | 1.52 uA | halfcycle | met |
-| iout | at least 0.2 uA | every corner | 0.54 uA at slow_cold (1.52 tt, 4.12 fast_hot) | halfcycle | met |
-| rail_peak | at least 0.40 V | slow_cold, 10 samples | 0.546 V worst (0.546 to 0.547) | halfcycle | met (schematic rectifier) |
-| osc_start | at most 0.30 V | slow_cold, 20 samples | 0.27 V in every sample | osc_start | met (schematic ring) |
-| osc_startup | at most 0.30 V | every corner | 0.27 V at slow_cold (0.17 tt, 0.15 fast_hot) | osc_start | met |
-| pin | at most 10 uW | tt | 6.00 uW | halfcycle | met |
-| leak | at most 20 nA | fast_hot | 7.51 nA | leak | met |
+| iout_typ | at least 1.0 uA | tt | 1.54 uA | halfcycle | met |
+| iout | at least 0.2 uA | every corner | 0.551 uA at slow_cold (1.54 tt, 4.09 fast_hot) | halfcycle | met |
+| rail_peak | at least 0.40 V | slow_cold, 10 samples | 0.544 V worst (0.544 to 0.545) | halfcycle | met (schematic rectifier) |
+| osc_start | at most 0.30 V | slow_cold, 20 samples | 0.26 V in every sample | osc_start | met (schematic ring) |
+| osc_startup | at most 0.30 V | every corner | 0.26 V at slow_cold (0.16 tt, 0.15 fast_hot) | osc_start | met |
+| pin | at most 10 uW | tt | 6.03 uW | halfcycle | met |
+| leak | at most 20 nA | fast_hot | 7.77 nA | leak | met |
 | cosim_count | at most 1 count | every corner | 1 at tt (0 slow_cold, 0 fast_hot) | cosim | met |
-| efficiency (stretch) | at least 15 % | tt | 25.4 % | halfcycle | met |
-| iout_1v5 (stretch) | at least 1.0 uA | tt | 1.24 uA | halfcycle | met |
-| model_iout | at least 0.2 uA | every corner | 0.634 uA at slow_cold (1.67 tt, 4.21 fast_hot) | model | met (model) |
-| model_agree | at most 15 % | tt | 10.9 % (model 1.688 uA, transistors 1.523 uA) | model | met |
+| efficiency (stretch) | at least 15 % | tt | 25.5 % | halfcycle | met |
+| iout_1v5 (stretch) | at least 1.0 uA | tt | 1.16 uA | halfcycle | met |
+| model_iout | at least 0.2 uA | every corner | 0.557 uA at slow_cold (1.56 tt, 4.16 fast_hot) | model | met (model) |
+| model_agree | at most 15 % | tt | 1.68 % (model 1.563 uA, transistors 1.537 uA) | model | met |
 | logic_bench | no failed check | RTL | 0 of 1127 checks | logic | met |
 | logic_reset | no unknown bit | RTL | 0 | logic | met |
 | flow_violations | none | slow and fast Liberty | 0 | flow | met |
@@ -56,41 +61,54 @@ Own rows, beside the specification's:
 
 | Row | Limit | Corner | Figure | Bench | Status |
 |---|---|---|---|---|---|
-| leak_samples | at most 20 nA | fast_hot, 10 samples | 8.01 nA worst (7.41 to 8.01) | leak | met |
-| reverse_share | at most 5 % | tt | 4.27 % | halfcycle | met |
-| cosim_rail | 0.47 to 0.53 V | every corner | 0.488 to 0.514 V | cosim | met |
+| leak_samples | at most 20 nA | fast_hot, 10 samples | 8.35 nA worst (7.64 to 8.35) | leak | met |
+| leak_balanced | no stage | fast_hot | 0 stages balanced | leak | met |
+| leak_settled | at most 1 % | fast_hot | 0.0002 % over the last 1 ms | leak | met |
+| reverse_share | at most 5 % | tt | 4.00 % | halfcycle | met |
+| cosim_rail | 0.47 to 0.53 V | every corner | 0.487 to 0.513 V (0.505 tt, 0.513 slow_cold, 0.487 fast_hot) | cosim | met |
 | cosim_count_slow | at most 1 count | slow_cold | 0 | cosim | met |
-| model_iout_slow | at least 0.2 uA | slow_cold | 0.634 uA | model | met (model) |
+| model_iout_slow | at least 0.2 uA | slow_cold | 0.557 uA | model | met (model) |
+| model_agree_slow | at most 15 % | slow_cold | 3.18 % (model 0.569 uA, transistors 0.551 uA) | model | met |
+| model_agree_fast | at most 15 % | fast_hot | 1.50 % (model 4.152 uA, transistors 4.091 uA) | model | met |
+| clock_duty | 45 to 55 % | every corner | 48.2 % at fast_hot (49.1 tt, 48.8 slow_cold) | clock_duty | met |
+| weak | at least -20 nA | every corner, V_OUT 1.0 V | -13.96 nA at slow_cold (-4.03 tt, -2.63 fast_hot) | weak | met |
+| weak_1v5 | at least -20 nA | every corner, V_OUT 1.5 V | -8.70 nA at tt (-7.06 slow_cold, -3.84 fast_hot) | weak | met |
+| weak_fast | at least -20 nA | fast_hot | -2.63 nA | weak | met |
+| coldstart | at most 300 us | every corner | 162 us at slow_cold (61.8 tt, 18.7 fast_hot) | coldstart | met |
 | stage_leak | at most 10 nA | every corner | 7.05 nA at fast_hot (0.27 tt, 0.022 slow_cold) | stage_leak, extracted stage alone | met |
 | clk_gap | above 0 ns | every corner | 1.32 ns at fast_hot (2.60 tt, 6.50 slow_cold) | clkgen_gap, extracted driver with four extracted stages | met |
 
 The leak at fast_hot, the plan's 10 nA target at the nominal sample, is met on the
-extracted stages. The drawn blocks are KLayout DRC clean and netgen LVS clean. The runs
-catch the six planted faults: the stage pMOS bulk on VSS in the schematic and the
-layout (spec:leak), the missing n-well tap contact (lvs of `kahtra_cp_stage`), the
-level shifter's input cut and the test mux's TCLK input tied to VSS (spec:cosim_count_slow,
-through the bench's test phase), the ring's bias rhigh ten times too long
-(spec:model_iout_slow, which the model gives 0.154 uA at slow_cold), and the counter's
-window edge detector on the first synchroniser flop (spec:logic_bench). Each block's
-shortest bench was also run at the crossings of the specification's ranges; the table is
-in `doc/design_notes.rst`. The datasheet is `doc/datasheet.rst`, with its curves drawn
-by `make curves`.
+extracted stages with the lockout's divider. The drawn blocks are KLayout DRC clean and
+netgen LVS clean. The runs catch the seven planted faults: the stage pMOS bulk on VSS in
+the schematic and the layout (spec:leak, now by its value), the missing n-well tap
+contact (lvs of `kahtra_cp_stage`), the level shifter's input cut and the test mux's
+TCLK input tied to VSS (spec:cosim_count_slow, through the bench's test phase), the
+ring's bias rhigh ten times too long (spec:model_iout_slow), the mux's RUN wired to the
+rail (spec:weak_fast), and the counter's window edge detector on the first synchroniser
+flop (spec:logic_bench). Under the RUN fault `weak` reads -41.7 nA at fast_hot, under
+the rhigh fault the model gives 0.168 uA at slow_cold, and under the bulk fault the chain
+leaks 26 mA (CI run). The datasheet is `doc/datasheet.rst`, with
+its curves drawn by `make curves` and `make sweep` and the absolute maximum ratings by
+`make overrange`.
 
 | Curve | |
 |---|---|
 | ![half-cycle](doc/curve_halfcycle.png) | Rail and output current over the two half-cycles of `halfcycle` at tt (extracted, `make curves`) |
 | ![output against V_OUT](doc/curve_iout_vout.png) | Output current against V_OUT at three corners (model), with the transistor figures at tt (`make curves`) |
+| ![output against harvester frequency](doc/curve_frequency.png) | Output current against the harvester's frequency, 10 Hz to 100 kHz, at tt (model, `make sweep`) |
 
 ## Blocks
 
 | Cell | Ports | Function |
 |---|---|---|
 | `kahtra_fbr` | AC1 AC2 RAIL VSS | Cross-coupled CMOS full bridge and the 101 pF rail reservoir C_RAIL (twelve 75 x 75 um MIM devices) |
-| `kahtra_rosc` | RAIL OSC VSS | Five-stage current-starved ring, starving current set by an rhigh resistor from RAIL |
-| `kahtra_tmux` | RAIL OSC TEST_EN TCLK VDD_T CK OSC_T VSS | Clock mux on the rail (TEST_EN high selects TCLK) and level shifter from OSC to OSC_T |
+| `kahtra_rosc` | RAIL OSC VSS | Five-stage current-starved ring, starving current set by an rhigh resistor from RAIL; stage 5 unstarved for a 50 % duty |
+| `kahtra_lockout` | RAIL VOUT RUN VSS | Reverse-pumping lockout: RUN falls when the rail drops below V_OUT/N_OFF, with N_OFF at most 4.3, and rises at least 30 mV higher; V_OUT/4 from four pMOS diodes with their own wells and a 1:3 MIM divider, compared with the rail by a two-stage comparator on the rail |
+| `kahtra_tmux` | RAIL OSC RUN TEST_EN TCLK VDD_T CK OSC_T VSS | Clock mux on the rail (TEST_EN high selects TCLK), CK held low while RUN is low through a latch that is transparent while the selected clock is low, and level shifter from OSC to OSC_T |
 | `kahtra_clkgen` | RAIL CK CLK CLKB VSS | Non-overlapping two-phase clock (NOR latch, each NOR fed by the other) and tapered plate drivers, drawn in Magic |
 | `kahtra_cp_stage` | IN OUT CLK CLKB VSS | Cross-coupled CMOS pump stage (nMOS 3.5 um, pMOS 8 um, L = 0.5 um) with two 4 pF MIM flying capacitors, pMOS well on OUT, drawn in Magic |
-| `kahtra_core` | AC1 AC2 VOUT VSS VDD_T TEST_EN TCLK OSC_T | The five blocks wired, four stages in a chain (`spice/kahtra_core.spice`) |
+| `kahtra_core` | AC1 AC2 VOUT VSS VDD_T TEST_EN TCLK OSC_T | The six blocks wired, four stages in a chain (`spice/kahtra_core.spice`) |
 | `kahtra_counter` | clk rst_n win count[15:0] | Self-test counter of oscillator cycles in a tester window (`rtl/kahtra_counter.sv`) |
 
 Leaf cells are xschem schematics under `xschem/`, netlisted into `build/` by `make`.
@@ -135,6 +153,11 @@ estimate) and the model's sweeps, and draws the datasheet's curves with gnuplot 
 minutes wall on 8 cores beside a CI run, outside CI). `make sweep` fits the model at tt
 through the `model` bench, runs it at harvester frequencies from 10 Hz to 100 kHz into
 1.0 V at 0.6 V amplitude, writes the table to `build/sweep/iout_frequency.dat` and draws
-`doc/curve_frequency.png` (outside CI). `make crossings` runs each
-block's shortest bench at the crossings of the specification's ranges and writes its
-table into `doc/design_notes.rst` (about 15 minutes on 8 cores, outside CI).
+`doc/curve_frequency.png` (outside CI). `make overrange` runs the whole circuit at
+fast_hot with the harvester above its range, into 1.5 V and 1.0 V and into a bare
+store, and prints the largest gate, gate-to-bulk and drain-source voltage of any
+transistor (outside CI). `make crossings` runs each block's shortest bench at the
+crossings of the specification's ranges and writes its table into
+`doc/design_notes.rst` (outside CI). `signoff sim signoff/kahtra.toml tmux_gate --corner
+tt --samples 0` runs the mux's gating with its real load and RUN toggling at phases
+that do not line up with the clock.
