@@ -105,12 +105,9 @@ proc stress_lines {devices} {
     set lines {}
     foreach device $devices {
         lassign $device path drain gate source bulk
-        set terms {}
         foreach {label a b} [list gs $gate $source gd $gate $drain gb $gate $bulk ds $drain $source] {
-            lappend terms $label "vecmax(abs([vector $a] - [vector $b]))"
-        }
-        foreach {label expression} $terms {
-            lappend lines "let stress = $expression" "echo \"stress $path $label \$&stress\""
+            lappend lines "let stress = vecmax(abs([vector $a] - [vector $b]))" \
+                "echo \"stress $path $label \$&stress\""
         }
     }
     return $lines
