@@ -38,10 +38,14 @@ cosct OSC_T 0 10f
 * The window also sets a rate floor. The fourth fall comes about 4.1 periods after
 * the rail's 10 us rise, so a ring slower than about 51 kHz fails. At slow_cold the
 * ring runs at 45 kHz at 0.25 V, 59 kHz at 0.26 V and 79 kHz at 0.27 V.
-* Bisection on the grid index: 0.30 V, the row's limit, must pass and 0.10 V must fail,
-* else the search stops there; a level that passes becomes the top, one that fails the
-* bottom. A ring that needs more than 0.30 V prints nothing, which fails the row as a
-* higher figure would, and the search skips the costliest run of a fast ring.
+* Each level runs in 5 us chunks from 15 us on, with the rail taken as its mean over
+* the last 10 us, and stops once its fourth fall is in; only a level that fails
+* runs the whole 90 us.
+* Bisection on the grid index: 0.30 V, the row's limit, must pass, else the search
+* stops there and prints nothing, which fails the row as a higher figure would. The
+* first split is at 0.25 V, near the slow ring's start, and then a level that passes
+* becomes the top and one that fails the bottom. 0.10 V is taken as failing and is not
+* run, so a ring that started there would read 0.11 V.
 .control
 let lo = 10
 let hi = 30
@@ -53,35 +57,43 @@ while 1
   let level = index / 100
   alterparam vlev = $&level
   reset
+  delete all
+  let check = 15u
+  stop when time > $&check
   run
-  meas tran vrail avg v(RAIL) from=80u to=90u
-  let thi_first = 0
-  let thi = 1
-  let tlo = 1
-  meas tran thi_first when v(OSC)='0.9*vrail' rise=1
-  meas tran thi when v(OSC)='0.9*vrail' rise=4
-  meas tran tlo when v(OSC)='0.1*vrail' fall=4
-  let pass = (thi lt 90u) & (tlo lt 90u)
+  while 1
+    delete all
+    let now = time[length(time) - 1]
+    let from = now - 10u
+    meas tran vrail avg v(RAIL) from=$&from to=$&now
+    let thi_first = 0
+    let thi = 1
+    let tlo = 1
+    meas tran thi_first when v(OSC)='0.9*vrail' rise=1
+    meas tran thi when v(OSC)='0.9*vrail' rise=4
+    meas tran tlo when v(OSC)='0.1*vrail' fall=4
+    let pass = (thi lt 90u) & (tlo lt 90u)
+    if pass | (now ge 89.99u)
+      break
+    end
+    let check = now + 5u
+    stop when time > $&check
+    resume
+  end
   let rate = 0
   if pass
     let rate = 3e-6 / (thi - thi_first)
     let fosc = rate
   end
-  echo "level $&level V: rail $&vrail V, fourth rise $&thi s, fourth fall $&tlo s, rate $&rate MHz, pass $&pass"
+  echo "level $&level V: rail $&vrail V, fourth rise $&thi s, fourth fall $&tlo s, rate $&rate MHz, pass $&pass, run to $&now s"
   let tested = tested + 1
   if tested eq 1
     if pass eq 0
       echo "note: the ring does not start at the top of the grid"
       break
     end
-    let index = lo
+    let index = 25
     continue
-  end
-  if tested eq 2
-    if pass
-      let verdict = 10
-      break
-    end
   end
   if pass
     let hi = index

@@ -5,22 +5,9 @@
 
 * harvester held at one dc level at a time behind its 500 ohm. The pump is
 * quasi-static at the clock rate, so a level stands for one instant of a slow
-* vibration. The first levels pump, so every stage is latched when the lockout
-* stops the clock; 0.14 V lies below the ring's start, and the way back up
-* crosses the lockout's rise point. A stopped level settles to within 0.2 nA
-* 10 us after its step at fast_hot, and the level below the start 20 us after.
-* The first level is held longer because the lockout's own start takes about
-* 15 us at slow_cold
-vharv h AC2 pwl 0 0 2u {0.40*vout}
-+ 20u {0.40*vout} 21u {0.30*vout}
-+ 32u {0.30*vout} 33u {0.27*vout}
-+ 52u {0.27*vout} 53u {0.24*vout}
-+ 72u {0.24*vout} 73u {0.21*vout}
-+ 92u {0.21*vout} 93u 0.14
-+ 122u 0.14 123u {0.24*vout}
-+ 142u {0.24*vout} 143u {0.30*vout}
-+ 162u {0.30*vout} 163u {0.36*vout}
-+ 174u {0.36*vout}
+* vibration. The source starts on the first level; the control block below adds
+* each later step, a 1 us ramp, to its pwl once the level before has been judged
+vharv h AC2 pwl 0 0 2u {0.40*vout} 1 {0.40*vout}
 rharv h AC1 500
 vout VOUT 0 {vout}
 
@@ -32,93 +19,172 @@ cosct OSC_T 0 10f
 
 xcore AC1 AC2 VOUT 0 VDD_T TEST_EN TCLK OSC_T kahtra_core
 
-.save v(h) v(AC2) v(xcore.RAIL) v(xcore.RUN) v(xcore.CLK) i(vout)
+.save v(h) v(AC2) v(xcore.RAIL) v(xcore.RUN) v(xcore.CK) v(xcore.CLK) v(xcore.CLKB) i(vout)
 * steps of at most 5 ns: with 10 ns the solver stopped on a timestep too small
 * at the harvester node
-.tran 2n 174u 0 5n
+.tran 2n 1 0 5n
 
-* each level's mean output current over the whole clock periods in the second half
-* of its hold, and over its third and fourth quarters apart for the settling test;
-* without clock edges the window's own ends stand. The drift between the quarters
-* is kept for the levels that drain the output. RUN toggles are counted over the
-* whole hold at half the rail
+* levels as fractions of V_OUT, but 0.14 V, which lies below the ring's start. The
+* first levels pump, so every stage is latched when the lockout stops the clock,
+* and the way back up crosses the lockout's rise point.
+* A level is judged in 1 us chunks of the run. Where CK rises five times through
+* half the rail after the level's settling time, the mean output current is taken
+* over its first three whole CK periods, so the hold follows the clock of the
+* corner. Otherwise a level with no CK rise in its last 5 us is held until the means
+* of its last two 2.5 us windows lie within 0.05 nA of each other, and at least 10 us
+* after its step, as a stopped level settles 10 to 15 us after it. A level still
+* undecided after 60 us is judged on its last 5 us. The settling time is 2 us after
+* the ramp, and 4 us for the first level, whose figure only has to be positive.
+* The drift of a draining level is the difference of its first and third periods,
+* or of its last two windows. A level whose periods hold fewer than three rises of
+* CLK or of CLKB through half the rail counts as a dead clock
 .control
-run
-compose starts values 0 20u 32u 52u 72u 92u 122u 142u 162u
-compose ends values 20u 32u 52u 72u 92u 122u 142u 162u 174u
-let q = integ(i(vout))
-let vh = v(h) - v(ac2)
+let vo = @vout[dc]
+compose fractions values 0.40 0.30 0.27 0.24 0.21 0 0.24 0.30 0.36
+let harvester = fractions * vo
+let harvester[5] = 0.14
+let start_level = harvester[0]
+set points = ( 0 0 2u $&start_level )
+
 let worst = 1
 let worst_level = 0
 let drift_max = 0
 let toggles_max = 0
-let n = length(time) - 1
-let prev = v(xcore.run)[0,n-1] - 0.5 * v(xcore.rail)[0,n-1]
-let next = v(xcore.run)[1,n] - 0.5 * v(xcore.rail)[1,n]
-let flips = (prev * next) lt 0
-let later = time[1,n]
+let dead_levels = 0
 let level = 0
-while level lt length(ends)
-  let begin = starts[level]
-  let end = ends[level] - 10n
-  let mid = 0.5 * (begin + 1u + end)
-  let quarter = 0.5 * (mid + end)
-  meas tran vrail avg v(xcore.rail) from=$&mid to=$&end
-  meas tran vlevel find vh at=$&end
-  let means = vector(3)
-  let marks = vector(3)
-  let marks[0] = mid
-  let marks[1] = quarter
-  let marks[2] = end
-  let half = 0.5 * vrail
-  let part = 0
-  while part lt 3
-    let from = marks[0]
-    let to = marks[2]
-    if part eq 1
-      let to = marks[1]
+let begin = 0
+let settle = 6u
+let check = 1u
+stop when time > $&check
+run
+while level lt length(harvester)
+  delete all
+  let now = time[length(time) - 1]
+  let n = length(time) - 1
+  let since = now - begin
+  let from = begin + settle
+  let half = 0.5 * v(xcore.rail)[n]
+  if since gt (settle + 0.5u)
+    meas tran vsettled avg v(xcore.rail) from=$&from to=$&now
+    let half = 0.5 * vsettled
+  end
+  let ck = v(xcore.ck) - half
+  let rises = (ck[0,n-1] lt 0) & (ck[1,n] ge 0)
+  let late = time[1,n] gt (begin + settle)
+  let marks = rises * late
+  let ck_rises = floor(mean(marks) * length(marks) + 0.5)
+  let marks = rises * (time[1,n] gt (now - 5u))
+  let recent = floor(mean(marks) * length(marks) + 0.5)
+  let gate = v(xcore.run) - 0.5 * v(xcore.rail)
+  let decided = 0
+  let kind = 0
+
+  if ck_rises ge 5
+    let decided = 1
+    let kind = 1
+    set judged = "over three clock periods"
+  end
+  if (decided eq 0) & (since ge 10u) & (recent eq 0)
+    let w0 = now - 5u
+    let w1 = now - 2.5u
+    let q = integ(i(vout))
+    meas tran qa find q at=$&w0
+    meas tran qb find q at=$&w1
+    let qc = q[n]
+    let early = (qb - qa) / 2.5u * 1e9
+    let lately = (qc - qb) / 2.5u * 1e9
+    if abs(early - lately) le 0.05
+      let decided = 1
+      let kind = 2
+      set judged = "settled with the clock stopped"
     end
-    if part eq 2
-      let from = marks[1]
+  end
+  if (decided eq 0) & (since ge 60u)
+    let decided = 1
+    let kind = 3
+    set judged = "unsettled after 60 us"
+  end
+
+  if decided
+    let q = integ(i(vout))
+    if kind eq 1
+      meas tran t1 when v(xcore.ck)=$&half rise=1 from=$&from
+      meas tran t2 when v(xcore.ck)=$&half rise=2 from=$&from
+      meas tran t3 when v(xcore.ck)=$&half rise=3 from=$&from
+      meas tran t4 when v(xcore.ck)=$&half rise=4 from=$&from
+      meas tran qa find q at=$&t1
+      meas tran qb find q at=$&t2
+      meas tran qc find q at=$&t3
+      meas tran qd find q at=$&t4
+      let whole = (qd - qa) / (t4 - t1) * 1e9
+      let first = (qb - qa) / (t2 - t1) * 1e9
+      let third = (qd - qc) / (t4 - t3) * 1e9
+      let clk = v(xcore.clk) - half
+      let clkb = v(xcore.clkb) - half
+      let inside = (time[1,n] gt t1) & (time[1,n] le t4)
+      let marks = (clk[0,n-1] lt 0) & (clk[1,n] ge 0) & inside
+      let clk_rises = floor(mean(marks) * length(marks) + 0.5)
+      let marks = (clkb[0,n-1] lt 0) & (clkb[1,n] ge 0) & inside
+      let clkb_rises = floor(mean(marks) * length(marks) + 0.5)
+      if (clk_rises lt 3) | (clkb_rises lt 3)
+        let dead_levels = dead_levels + 1
+      end
+    else
+      let t1 = now - 5u
+      let t3 = now - 2.5u
+      let t4 = now
+      meas tran qa find q at=$&t1
+      meas tran qc find q at=$&t3
+      let qd = q[n]
+      let whole = (qd - qa) / 5u * 1e9
+      let first = (qc - qa) / 2.5u * 1e9
+      let third = (qd - qc) / 2.5u * 1e9
+      let clk_rises = 0
+      let clkb_rises = 0
     end
-    let first = -1
-    let last = -1
-    meas tran first when v(xcore.clk)=$&half rise=1 from=$&from to=$&to
-    meas tran last when v(xcore.clk)=$&half rise=last from=$&from to=$&to
-    if (first gt from) & (last gt first)
-      let from = first
-      let to = last
+    meas tran vrail avg v(xcore.rail) from=$&t1 to=$&t4
+    let vlevel = harvester[level]
+    let inlevel = (time[1,n] gt begin) & (time[1,n] le now)
+    let marks = ((gate[0,n-1] * gate[1,n]) lt 0) & inlevel
+    let toggles = floor(mean(marks) * length(marks) + 0.5)
+    let drift = 0
+    if whole lt 0
+      let drift = abs(third - first)
     end
-    meas tran qa find q at=$&from
-    meas tran qb find q at=$&to
-    let means[part] = (qb - qa) / (to - from) * 1e9
-    let part = part + 1
+    let held = since * 1e6
+    echo "level $&level: harvester $&vlevel V, rail $&vrail V, held $&held us, $judged, mean $&whole nA, drift $&drift nA, ck rises $&ck_rises, clk $&clk_rises, clkb $&clkb_rises, run toggles $&toggles"
+    if whole lt worst
+      let worst = whole
+      let worst_level = vlevel
+    end
+    if drift gt drift_max
+      let drift_max = drift
+    end
+    if toggles gt toggles_max
+      let toggles_max = toggles
+    end
+
+    let level = level + 1
+    if level ge length(harvester)
+      break
+    end
+    let previous = harvester[level - 1]
+    let next = harvester[level]
+    let begin = (floor(now / 10n) + 1) * 10n
+    let top = begin + 1u
+    set points = ( $points $&begin $&previous $&top $&next )
+    alter @vharv[pwl] = [ $points 1 $&next ]
+    let settle = 3u
   end
-  let window = (later gt begin) & (later le ends[level])
-  let count = mean(flips * window) * length(window)
-  let whole = means[0]
-  let third = means[1]
-  let fourth = means[2]
-  let drift = 0
-  if whole lt 0
-    let drift = abs(fourth - third)
-  end
-  echo "level $&level: harvester $&vlevel V, rail $&vrail V, mean $&whole nA, quarters $&third and $&fourth nA, run toggles $&count"
-  if whole lt worst
-    let worst = whole
-    let worst_level = vlevel
-  end
-  if drift gt drift_max
-    let drift_max = drift
-  end
-  if count gt toggles_max
-    let toggles_max = count
-  end
-  let level = level + 1
+
+  let check = now + 1u
+  stop when time > $&check
+  resume
 end
 echo "iout_min_na = $&worst"
 echo "level_min_v = $&worst_level"
 echo "drift_max_na = $&drift_max"
 echo "toggles_max = $&toggles_max"
+echo "dead_clock_levels = $&dead_levels"
 .endc
 .end

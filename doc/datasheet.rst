@@ -225,14 +225,14 @@ Output current and power are averages over the second of two rectified half-cycl
      - 7.77 nA (at most 20); 8.35 nA worst of 10 mismatch samples
      - extracted
      - CI
-   * - Reverse current in weak motion into 1.0 V, most negative settled level
+   * - Reverse current in weak motion into 1.0 V, most negative level
      - tt / slow_cold / fast_hot
-     - -4.03 / -13.96 / -2.63 nA (at least -20)
+     - -4.85 / -12.32 / -2.46 nA (at least -20)
      - extracted
      - CI
-   * - Reverse current in weak motion into 1.5 V, most negative settled level
+   * - Reverse current in weak motion into 1.5 V, most negative level
      - tt / slow_cold / fast_hot
-     - -8.70 / -7.06 / -3.84 nA (at least -20)
+     - -4.19 / -3.16 / -3.42 nA (at least -20)
      - extracted
      - CI
    * - Cold start, empty 100 pF to 1.0 V
@@ -442,8 +442,10 @@ The ``weak`` bench steps a steady harvester level, in one transient, from a pump
 level down through the reversal band to below the ring's start and back up (levels of
 0.40, 0.30, 0.27, 0.24 and 0.21 times V_OUT, 0.14 V, then 0.24, 0.30 and 0.36 times
 V_OUT), so the chain is latched when the lockout stops the clock and the hysteresis is
-crossed both ways. Each level's mean output current is taken over whole clock periods in
-the second half of its hold. The most negative settled level at each corner:
+crossed both ways. A level at which the clock runs is judged over three whole CK
+periods after it has settled, and one at which the clock has stopped is held until its
+current has settled, so the holds follow the corner. The most negative level at each
+corner:
 
 .. list-table::
    :header-rows: 1
@@ -453,24 +455,25 @@ the second half of its hold. The most negative settled level at each corner:
      - Into 1.5 V
      - Largest count of RUN toggles at a level
    * - tt
-     - -4.03 nA at the 0.14 V level
-     - -8.70 nA at the 0.14 V level
+     - -4.85 nA at the 0.14 V level
+     - -4.19 nA at the 0.14 V level, still settling after 60 us
      - 3 (the first level's start) and 1
    * - slow_cold
-     - -13.96 nA at the 0.30 V level, RUN high
-     - -7.06 nA at the 0.315 V level
+     - -12.32 nA at the 0.30 V level, CK running with CLK and CLKB dead
+     - -3.16 nA at the 0.14 V level
      - 3 and 3, both in the first level's start
    * - fast_hot
-     - -2.63 nA at the 0.14 V level
-     - -3.84 nA at the 0.14 V level
+     - -2.46 nA at the 0.14 V level
+     - -3.42 nA at the 0.14 V level
      - 1 and 1
 
 All hold the limit of -20 nA, the specification's leakage at rest (``weak`` and
-``weak_1v5``, extracted, CI run). A stopped chain leaks about 2 nA at fast_hot, and the
-most negative levels are the one below the ring's start, where the rail still falls, and
-at slow_cold the 0.30 V level, where the lockout lets the clock run but the ring is so
-slow at a 0.30 V rail that the clock driver leaves both phases low for microseconds
-(design notes).
+``weak_1v5``, extracted, CI run). A stopped chain leaks about 2 to 3.5 nA, and the most
+negative levels are the one below the ring's start, where the unloaded rail still falls,
+and at slow_cold into 1.0 V the 0.30 V level, where the lockout lets the clock run but
+the clock driver gives CLK and CLKB no full periods below a rail of about 0.33 V. That
+figure is not a settled one (7.1 nA of drift over the level's three CK periods), and the
+clock driver at a low rail is open (``signoff/pending``).
 
 With RUN tied high (the fault ``run_tied_high``), the same bench at fast_hot reads
 -41.5 nA into 1.0 V.

@@ -240,12 +240,7 @@ VDD_T 1.08 V (ss_cold_lowt); ff at 70 C with 0.55 V (ff_hot_low); ss at 0 C and
 and sf and fs at 27 C and 0.6 V for the stage and the clock driver. Every row is
 judged at every crossing, so rows that the specification sets at one corner alone
 (leak at fast_hot, rail_peak at slow_cold) show here at the others too. The table
-below is written by the script from that run, failures included. It is the run of
-2026-12-22, before the ring's duty change, the gated mux and the lockout, and has not
-been rerun since (``signoff/pending``). Of the changed blocks only the ring's duty was
-run at crossings, by ``signoff sim bench/crossings/kahtra.toml clock_duty`` on the final
-tree: CLK's duty is 48.5 % at sf, 49.3 % at fs, 48.8 % at ss_cold_lowt and 48.5 % at
-ff_hot_low (45 to 55 % at every corner), with periods of 513, 577, 950 and 355 ns.
+below is written by the script from that run, failures included.
 
 .. crossings table, written by bench/crossings.tcl
 
@@ -257,64 +252,100 @@ ff_hot_low (45 to 55 % at every corner), with periods of 513, 577, 950 and 355 n
      - Printed
    * - halfcycle
      - ss_cold_lowt
-     - rail_peak_v 0.54596, rail_dip_v 0.035363, iout_ua 0.54178, iout_prev_ua 0.5617, pin_uw 2.1827, eff_pct 24.821, reverse_share_pct 5.2895
+     - rail_peak_v 0.54394, rail_dip_v 0.033451, iout_ua 0.55088, pin_uw 2.2441, eff_pct 24.547, reverse_share_pct 4.9672
    * - halfcycle
      - ss_cold_lowt vout=1.5
-     - rail_peak_v 0.54672, rail_dip_v 0.029204, iout_ua 0.39776, iout_prev_ua 0.41387, pin_uw 1.875, eff_pct 31.821, reverse_share_pct 16.256
+     - rail_peak_v 0.54444, rail_dip_v 0.03084, iout_ua 0.37901, pin_uw 1.7313, eff_pct 32.837, reverse_share_pct 13.408
    * - halfcycle
      - ff_hot_low
-     - rail_peak_v 0.53123, rail_dip_v 0.057077, iout_ua 2.2051, iout_prev_ua 2.1816, pin_uw 8.5767, eff_pct 25.711, reverse_share_pct 6.1303
+     - rail_peak_v 0.52515, rail_dip_v 0.047369, iout_ua 2.1766, pin_uw 8.4448, eff_pct 25.774, reverse_share_pct 5.3706
    * - halfcycle
      - ff_hot_low vout=1.5
-     - rail_peak_v 0.53287, rail_dip_v 0.05138, iout_ua 1.6443, iout_prev_ua 1.6045, pin_uw 7.5553, eff_pct 32.646, reverse_share_pct 16.687
+     - rail_peak_v 0.52709, rail_dip_v 0.043003, iout_ua 1.2901, pin_uw 5.9185, eff_pct 32.698, reverse_share_pct 11.527
    * - halfcycle
      - ss_bcs
-     - rail_peak_v 0.54371, rail_dip_v 0.035661, iout_ua 0.59148, iout_prev_ua 0.60311, pin_uw 2.5772, eff_pct 22.95, reverse_share_pct 5.8574
+     - rail_peak_v 0.54082, rail_dip_v 0.03443, iout_ua 0.59901, pin_uw 2.604, eff_pct 23.003, reverse_share_pct 5.846
    * - halfcycle
      - ss_bcs vout=1.5
-     - rail_peak_v 0.5444, rail_dip_v 0.034582, iout_ua 0.43259, iout_prev_ua 0.44388, pin_uw 2.238, eff_pct 28.995, reverse_share_pct 18.283
+     - rail_peak_v 0.54187, rail_dip_v 0.03158, iout_ua 0.40036, pin_uw 2.0032, eff_pct 29.979, reverse_share_pct 15.825
    * - halfcycle
      - ff_wcs
-     - rail_peak_v 0.6852, rail_dip_v 0.092607, iout_ua 3.7847, iout_prev_ua 3.7661, pin_uw 16.265, eff_pct 23.269, reverse_share_pct 4.2915
+     - rail_peak_v 0.67891, rail_dip_v 0.074971, iout_ua 3.7267, pin_uw 15.955, eff_pct 23.358, reverse_share_pct 3.9933
    * - halfcycle
      - ff_wcs vout=1.5
-     - rail_peak_v 0.6858, rail_dip_v 0.087223, iout_ua 3.2298, iout_prev_ua 3.1748, pin_uw 15.084, eff_pct 32.119, reverse_share_pct 10.798
+     - rail_peak_v 0.67963, rail_dip_v 0.0707, iout_ua 3.0171, pin_uw 14.066, eff_pct 32.175, reverse_share_pct 7.0741
    * - osc_start
      - ss_cold_lowt
-     - vfull_v 0.27
+     - vfull_v 0.26
    * - osc_start
      - ff_hot_low
      - vfull_v 0.15
    * - osc_start
      - ss_bcs
-     - vfull_v 0.27
+     - vfull_v 0.26
    * - osc_start
      - ff_wcs
      - vfull_v 0.15
    * - cosim
      - ss_cold_lowt
-     - rail_mean_v 0.51358, counter_count 64, count_err 1
+     - rail_mean_v 0.51328, counter_count 51, count_err 0
    * - cosim
      - ff_hot_low
-     - rail_mean_v 0.48753, counter_count 179, count_err 0
+     - rail_mean_v 0.48688, counter_count 53, count_err 0
    * - cosim
      - ss_bcs
-     - rail_mean_v 0.50991, counter_count 94, count_err 0
+     - rail_mean_v 0.50962, counter_count 51, count_err 0
    * - cosim
      - ff_wcs
-     - rail_mean_v 0.49368, counter_count 127, count_err 0
+     - rail_mean_v 0.49319, counter_count 51, count_err 0
    * - leak
      - ss_cold_lowt
-     - ileak_na 0.0016218
+     - ileak_na 0.0022225, drift_pct 0.16344
    * - leak
      - ff_hot_low
-     - ileak_na 7.5093
+     - ileak_na 7.7651, drift_pct 0.00019317
    * - leak
      - ss_bcs
-     - ileak_na 0.0016264
+     - ileak_na 0.0022179, drift_pct 1.0445
    * - leak
      - ff_wcs
-     - ileak_na 7.5091
+     - ileak_na 7.7649, drift_pct 0.00016742
+   * - clock_duty
+     - ss_cold_lowt
+     - period_ns 949.96, osc_duty_pct 50.267, clk_high_ns 463.54, clkb_high_ns 472.51, clk_duty_pct 48.796, clkb_duty_pct 49.742
+   * - clock_duty
+     - ff_hot_low
+     - period_ns 355.08, osc_duty_pct 50.272, clk_high_ns 172.26, clkb_high_ns 177.17, clk_duty_pct 48.513, clkb_duty_pct 49.897
+   * - clock_duty
+     - ss_bcs
+     - period_ns 652.3, osc_duty_pct 50.456, clk_high_ns 314.59, clkb_high_ns 323.33, clk_duty_pct 48.221, clkb_duty_pct 49.568
+   * - clock_duty
+     - ff_wcs
+     - period_ns 445.97, osc_duty_pct 51.644, clk_high_ns 212.88, clkb_high_ns 229.92, clk_duty_pct 47.735, clkb_duty_pct 51.555
+   * - weak
+     - ss_cold_lowt
+     - iout_min_na -12.32, level_min_v 0.3, drift_max_na 7.1493
+   * - weak
+     - ss_cold_lowt vout=1.5
+     - iout_min_na -3.1608, level_min_v 0.14, drift_max_na 0.049525
+   * - weak
+     - ff_hot_low
+     - iout_min_na -2.4634, level_min_v 0.14, drift_max_na 0.049492
+   * - weak
+     - ff_hot_low vout=1.5
+     - iout_min_na -3.4242, level_min_v 0.14, drift_max_na 0.047508
+   * - weak
+     - ss_bcs
+     - iout_min_na -15.009, level_min_v 0.3, drift_max_na 4.3292
+   * - weak
+     - ss_bcs vout=1.5
+     - iout_min_na -3.1964, level_min_v 0.14, drift_max_na 0.049056
+   * - weak
+     - ff_wcs
+     - iout_min_na -2.4896, level_min_v 0.14, drift_max_na 0.047579
+   * - weak
+     - ff_wcs vout=1.5
+     - iout_min_na -3.4529, level_min_v 0.14, drift_max_na 0.046152
    * - stage_leak
      - ss_cold_lowt
      - stage_ileak_na 0.022474
@@ -353,37 +384,55 @@ ff_hot_low (45 to 55 % at every corner), with periods of 513, 577, 950 and 355 n
      - gap_clk_ns 2.78, gap_clkb_ns 3.07, gap_ns 2.78
    * - row iout_typ
      - 
-     - missed on the schematic: 0.541782 uA (at least 1) at ss_cold_lowt; 4 values from 0.54178 to 3.7847, 2 outside
+     - missed on the schematic: 0.550875 uA (at least 1) at ss_cold_lowt; 4 values from 0.55088 to 3.7267, 2 outside
    * - row iout
      - 
-     - met on the schematic: 0.541782 uA (at least 0.2) at ss_cold_lowt; 4 values from 0.54178 to 3.7847
+     - met on the schematic: 0.550875 uA (at least 0.2) at ss_cold_lowt; 4 values from 0.55088 to 3.7267
    * - row osc_startup
      - 
-     - met on the schematic: 0.27 V (at most 0.3) at ss_cold_lowt; 4 values from 0.15 to 0.27
+     - met on the schematic: 0.26 V (at most 0.3) at ss_cold_lowt; 4 values from 0.15 to 0.26
    * - row pin
      - 
-     - missed on the schematic: 16.2651 uW (at most 10) at ff_wcs; 4 values from 2.1827 to 16.265, 1 outside
+     - missed on the schematic: 15.955 uW (at most 10) at ff_wcs; 4 values from 2.2441 to 15.955, 1 outside
    * - row leak
      - 
-     - met on the schematic: 7.50929 nA (at most 20) at ff_hot_low; 4 values from 0.0016218 to 7.5093
+     - met on the schematic: 7.76507 nA (at most 20) at ff_hot_low; 4 values from 0.0022179 to 7.7651
    * - row cosim_count
      - 
-     - met on the schematic: 1 counts (at most 1) at ss_cold_lowt; 4 values from 0 to 1
+     - met on the schematic: 0 counts (at most 1) at ss_cold_lowt; 4 values from 0 to 0
    * - row efficiency
      - 
-     - met on the schematic: 22.9502 % (at least 15) at ss_bcs; 4 values from 22.95 to 25.711
+     - met on the schematic: 23.0035 % (at least 15) at ss_bcs; 4 values from 23.003 to 25.774
    * - row iout_1v5
      - 
-     - missed on the schematic: 0.397756 uA (at least 1) at ss_cold_lowt vout=1.5; 4 values from 0.39776 to 3.2298, 2 outside
+     - missed on the schematic: 0.379008 uA (at least 1) at ss_cold_lowt vout=1.5; 4 values from 0.37901 to 3.0171, 2 outside
    * - row reverse_share
      - 
-     - missed on the schematic: 6.13032 % (at most 5) at ff_hot_low; 4 values from 4.2915 to 6.1303, 3 outside
+     - missed on the schematic: 5.84596 % (at most 5) at ss_bcs; 4 values from 3.9933 to 5.846, 2 outside
    * - row cosim_rail
      - 
-     - met on the schematic: 0.5135804 V (at least 0.47, at most 0.53) at ss_cold_lowt; 4 values from 0.48753 to 0.51358
+     - met on the schematic: 0.5132755 V (at least 0.47, at most 0.53) at ss_cold_lowt; 4 values from 0.48688 to 0.51328
    * - row cosim_count_slow
      - 
-     - met on the schematic: 1 counts (at most 1) at ss_cold_lowt; 4 values from 0 to 1
+     - met on the schematic: 0 counts (at most 1) at ss_cold_lowt; 4 values from 0 to 0
+   * - row clock_duty
+     - 
+     - met on the schematic: 47.73545 % (at least 45, at most 55) at ff_wcs; 4 values from 47.735 to 48.796
+   * - row weak
+     - 
+     - met on the schematic: -15.0088 nA (at least -20) at ss_bcs; 4 values from -15.009 to -2.4634
+   * - row weak_1v5
+     - 
+     - met on the schematic: -3.45292 nA (at least -20) at ff_wcs vout=1.5; 4 values from -3.4529 to -3.1608
+   * - row weak_fast
+     - 
+     - met on the schematic: -15.0088 nA (at least -20) at ss_bcs; 4 values from -15.009 to -2.4634
+   * - row leak_balanced
+     - 
+     - met on the schematic: 0 stages (at most 0) at ss_cold_lowt; 4 values from 0 to 0
+   * - row leak_settled
+     - 
+     - missed on the schematic: 1.04453 % (at most 1) at ss_bcs; 4 values from 0.00016742 to 1.0445, 1 outside
    * - row stage_leak
      - 
      - met: 7.05237 nA (at most 10) at ff_hot_low; 6 values from 0.022474 to 7.0524
@@ -393,16 +442,25 @@ ff_hot_low (45 to 55 % at every corner), with periods of 513, 577, 950 and 355 n
 
 .. end of the crossings table
 
-The table comes from one ``make crossings`` run of this tree on 2026-12-22 (14 min wall,
-78 CPU-minutes on 8 cores), with ``kahtra_cp_stage`` and ``kahtra_clkgen`` extracted and
-the other blocks on their schematics. Every row that the specification sets at every
-corner (iout, osc_startup, leak, cosim_count, and the own rows cosim_rail, stage_leak
-and clk_gap) is met at every crossing, so no block was mended and no crossing is kept
-as a row. The rows that hold at tt alone are judged at the crossings too and read as
-missed there: iout_typ and iout_1v5 at the ss crossings, pin at ff_wcs (16.3 uW at
-0.7 V amplitude), and reverse_share at three crossings (up to 6.1 % at ff_hot_low).
-The tightest figures are cosim's count error of 1 at ss_cold_lowt, at its limit, and the
-clock gap of 1.30 ns at ff_wcs.
+The table comes from one ``make crossings`` run of this tree on 2026-12-23, after the
+ring's duty change, the gated mux, the lockout and this work's bench cuts (11 min 28 s
+wall, 67 CPU-minutes on 8 cores), with ``kahtra_cp_stage`` and ``kahtra_clkgen``
+extracted and the other blocks on their schematics. Rows with mismatch samples are left
+out there (``--samples 0``), so rail_peak, osc_start and leak_samples do not show.
+Every row that the specification sets at every corner (iout, osc_startup, leak,
+cosim_count, and the own rows cosim_rail, clock_duty, weak, weak_1v5, leak_balanced,
+stage_leak and clk_gap) is met at every crossing, so no block was mended and no crossing
+is kept as a row. The rows that hold at tt alone are judged at the crossings too and
+read as missed there: iout_typ and iout_1v5 at the ss crossings, pin at ff_wcs
+(15.96 uW at 0.7 V amplitude), reverse_share at ss_bcs and ff_hot_low (up to
+5.85 %), and leak_settled at ss_bcs (1.04 % over the last 1 ms, where the chain leaks
+picoamps; the row is set at fast_hot, where it reads 0.0002 %). The tightest figures are
+weak at ss_bcs, -15.0 nA at a level where CK runs without CLK and CLKB (the clock
+driver at a low rail, ``signoff/pending``), and the clock gap of 1.30 ns at ff_wcs.
+
+The run of 2026-12-22, before the ring's duty change, the gated mux and the lockout
+(14 min wall, 78 CPU-minutes), met the same rows; its figures differ from these where
+those changes moved them.
 
 Run times
 ---------
@@ -842,10 +900,11 @@ was met. The same run's cosim took 27 minutes at tt and 16 at slow_cold, against
 5 minutes in the CI run of 2026-12-22, with up to 15 simulations on the 8 cores. Fix:
 ``weak``, ``coldstart``, ``cosim`` and ``model`` may run up to 60 minutes, and the next
 CI run had only the tail of the ``make curves`` run beside it. Its times are in "Run
-times of this work".
+times of the lockout landing". The 60-minute allowance was withdrawn again once the
+runs were cut (below).
 
-Run times of this work
-----------------------
+Run times of the lockout landing
+--------------------------------
 
 Wall time of each run of ``signoff/kahtra.toml`` in the second CI run of this work
 (``.ci/run`` on a fresh clone, 2026-12-23, 8 cores, up to 8 runs at once, with the tail
@@ -915,3 +974,235 @@ add about 90 CPU-minutes. ``cosim`` also takes two to three times its earlier 44
 tt and 664 s at fast_hot, more than the cores shared with ``make curves`` explain; the
 gated mux's latch is the one change on its path, and no run here has isolated the cause.
 The run is over the plan's 30 minutes on 8 cores.
+
+Run time: the cuts
+------------------
+
+Each run was cut to what its figures need, and every cut was run at all three corners,
+and in the mismatch samples where its rows have them, on the same netlists before it
+stood. "Before" is ``signoff run signoff/kahtra.toml --only spec`` on the landed
+benches, "after" the same run on the cut benches (both on this work's machine, 8 runs
+at once); times are read from the run folders' file times, summed over the runs.
+
+``halfcycle`` started from rest and measured its second half-cycle, 50 us in all. It now
+starts 1 us before the peak of the half-cycle before, ramping the harvester from rest to
+that peak, and measures the half-cycle that follows, 38.5 us in all. At tt the run
+takes 15166 accepted timepoints against 19835. The rail does not fall to zero between
+half-cycles (0.25 V at tt and 0.32 V at slow_cold at the zero crossing, held by C_RAIL
+once the lockout stops the clock), so the landed run's first half-cycle, which started
+from a rail at zero, differed from its second at slow_cold. Output current in uA, power
+in uW, rail peak in V and reverse share in %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - iout before
+     - iout after
+     - pin before
+     - pin after
+     - rail_peak before
+     - rail_peak after
+     - reverse before
+     - reverse after
+   * - tt
+     - 1.53724
+     - 1.53679
+     - 6.03289
+     - 6.04566
+     - 0.58870
+     - 0.58870
+     - 4.001
+     - 4.065
+   * - tt, V_OUT 1.5 V
+     - 1.15767
+     - 1.15822
+     - 4.96359
+     - 4.97501
+     - 0.58932
+     - 0.58932
+     - 9.471
+     - 9.503
+   * - slow_cold
+     - 0.55136
+     - 0.55088
+     - 2.22566
+     - 2.24415
+     - 0.54376
+     - 0.54394
+     - 4.991
+     - 4.967
+   * - fast_hot
+     - 4.09130
+     - 4.08266
+     - 18.4493
+     - 18.4140
+     - 0.67087
+     - 0.67086
+     - 4.669
+     - 4.629
+   * - slow_cold, 10 samples
+     - 0.52968 to 0.56150
+     - 0.53245 to 0.56118
+     - 2.12715 to 2.27188
+     - 2.14792 to 2.28491
+     - 0.54376 to 0.54508
+     - 0.54346 to 0.54509
+     - 4.047 to 5.451
+     - 3.929 to 5.464
+
+Sample by sample the output moves by at most 0.52 %, the power by at most 1.1 %, the
+rail peak by at most 0.43 mV and the reverse share by at most 0.25 points. That is the
+size of the landed bench's own step from one half-cycle to the next: a third
+half-cycle of the landed run at slow_cold (a run by hand) reads 0.55362 uA, 2.21319 uW
+and 4.912 %, 0.41 % and 0.56 % from its second. The model's agreement, which runs the
+same deck, reads 1.71, 3.27 and 1.71 % at tt, slow_cold and fast_hot against 1.68, 3.18
+and 1.50 % in the landing's CI run. ``halfcycle`` took 23.5 CPU-minutes against 33.1.
+
+``osc_start`` ran every level of its search for 90 us, and bisected from 0.30 V through
+0.10 V and 0.20 V. A level now stops at the first 5 us check after its fourth fall, with
+the rail taken over the last 10 us before the check in place of 80 to 90 us, and the
+first split is at 0.25 V, with 0.10 V taken as failing. At slow_cold the search now runs
+0.30, 0.25, 0.27 and 0.26 V, against 0.30, 0.10, 0.20, 0.25, 0.27 and 0.26 V, and a
+failing level still runs its whole 90 us. vfull_v is unchanged in all 23 runs (0.26 V
+at slow_cold and in every sample, 0.16 V at tt, 0.15 V at fast_hot), and fosc_mhz is
+unchanged to its fifth digit in all but fast_hot, 0.7410 against 0.7327 MHz, where the
+rail that sets the 10 % and 90 % thresholds is now taken nearer the ring's start. 26.5
+CPU-minutes against 62.4.
+
+``cosim`` counted over a fixed 65 us window, with the rail rising over 10 us and a
+12 us test phase after it, 90 us in all. The window now opens at 8 us, after a 5 us
+rail rise, and the control block closes it once it holds 51 reference edges, so it
+follows the ring's rate: the runs end at 41 us at fast_hot, 53 us at tt and 73 us at
+slow_cold. The test phase keeps its six TCLK periods. count_err reads 0 at every corner
+(0, 0 and 1 at fast_hot, slow_cold and tt before), with 53, 51 and 52 reference edges
+against 180, 65 and 107, and rail_mean_v 0.48688, 0.51327 and 0.50458 V against
+0.48694, 0.51330 and 0.50463 V. 16.7 CPU-minutes against 33.9, before the two faults
+that rerun it at slow_cold.
+
+A faster model ring ramp did not stand. With the rail ramped twice as fast from 0.30 to
+0.40 V and the last ramp and hold shortened (84.5 us against 116 us), the model took
+15.5 CPU-minutes against 23.3, but the k table's bins moved and model_agree_slow read
+5.06 % against 3.27 %, so the ramp is as landed; the model gains only the halfcycle
+lead-in.
+
+Halfcycle: a short lead-in read low at tt
+-----------------------------------------
+
+A first lead-in started 8 us before the zero crossing, after a 1 us ramp (sandbox runs
+of the halfcycle deck by hand). At tt it read 1.5274 uA against 1.5372, 0.64 % low. A
+waveform read of both runs at the zero crossing showed the pump's inner nodes (P1 to P3)
+at 0.44, 0.63 and 0.81 V against 0.49, 0.68 and 0.84 V: those nodes keep the charge of
+the whole half-cycle before, and 8 us from a cold start did not restore it. From the
+peak of the half-cycle before, the pump runs its strongest part of that half-cycle
+first, and the nodes reach 0.48, 0.67 and 0.82 V (1.5367 uA).
+
+Cosim: an altered source has no breakpoints
+-------------------------------------------
+
+The first ``cosim`` with its window closed by the control block stopped at tt with
+"timestep too small" at the source node of the rail supply, 6 us into the test phase,
+at a TCLK edge. A source changed with ``alter`` during a run gets no breakpoints at its
+new corners (a sandbox deck: a 1 ns PWL edge and a pulse edge added by ``alter`` were
+both stepped over with 200 ns steps), so the solver met TCLK's 20 ns edges in single
+steps of up to 20 ns. Fix: WIN, TEST_EN and TCLK, which the control block sets, have
+100 ns edges, five of the run's largest steps, and TCLK is a PWL of its six periods.
+The ``weak`` harvester's 1 us ramps are two hundred of its 5 ns steps.
+
+Run time: larger steps and looser tolerances
+--------------------------------------------
+
+Other levers were tried on the halfcycle deck at tt and on a 14 us cosim deck without
+the counter (sandbox runs by hand). A largest step of 20 ns in ``halfcycle`` and
+reltol=1e-3 (with or without itl4=100) both stopped on "timestep too small" at the
+harvester's node, and reltol=3e-4 or trtol=20 moved the output by 0.7 %. The cosim
+deck without its counter stopped the same way at the rail supply's node at the end of
+its ramp, with 20 ns steps and with each of a 1 Gohm or 100 Mohm common-mode resistor,
+gmin=1e-10, rshunt=1e12, pivrel=1e-2, abstol=1e-14, maxord=2, xmu=0.49, trap
+integration and KLU; only 5 ns steps ran through. KLU alone ran ``halfcycle`` at tt
+9 % faster with the same figures to five digits. No run here found the cause, so every
+bench keeps reltol=1e-4 with gear integration and its largest step.
+
+Weak: whole clock periods and settled stops
+-------------------------------------------
+
+``weak`` held each level for a fixed 12 to 30 us and judged its second half. At
+slow_cold the 0.30 V level's window was shorter than one CK period (7.1 us), so its
+figure, -13.96 nA, was the stopped chain relaxing between clock edges (design review,
+finding 40), and at slow_cold and tt into 1.5 V the stopped levels were still settling
+(drift up to 3.4 nA between the last two quarters). Fix: the control block runs the
+transient in 1 us steps and moves to the next level, by adding its 1 us ramp to the
+harvester's PWL, once the level is decided. A level whose CK rises five times after
+its settling time is judged over its first three whole CK periods. A level with no CK
+rise in its last 5 us is held until the means of its last two 2.5 us windows agree
+within 0.05 nA, and at least 10 us after its step. A level still undecided after 60 us
+is judged on its last 5 us. The bench also prints the count of levels whose three CK
+periods hold fewer than three rises of CLK or of CLKB.
+
+Most negative settled mean output current, in nA, before and after, with the new
+bench's other figures (``signoff sim`` at every corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before
+     - After
+     - Level (harvester)
+     - Drift
+     - Toggles
+     - Dead-clock levels
+   * - tt, 1.0 V
+     - -4.03
+     - -4.85
+     - 0.14 V
+     - 0.049
+     - 3
+     - 0
+   * - tt, 1.5 V
+     - -8.70
+     - -4.19
+     - 0.14 V
+     - 0.138
+     - 1
+     - 0
+   * - slow_cold, 1.0 V
+     - -13.96
+     - -12.32
+     - 0.30 V
+     - 7.15
+     - 3
+     - 3
+   * - slow_cold, 1.5 V
+     - -7.06
+     - -3.16
+     - 0.14 V
+     - 0.050
+     - 3
+     - 0
+   * - fast_hot, 1.0 V
+     - -2.63
+     - -2.46
+     - 0.14 V
+     - 0.049
+     - 1
+     - 0
+   * - fast_hot, 1.5 V
+     - -3.84
+     - -3.42
+     - 0.14 V
+     - 0.048
+     - 1
+     - 0
+
+Every figure holds the -20 nA of the own rows. At slow_cold into 1.0 V the worst levels
+are those of finding 36: at the 0.30 V level (a 0.295 V rail) CK rises five times in
+33 us while CLK rises twice and CLKB once, and at 0.27 V neither rises at all; the
+current there drifts by 7.1 and 1.9 nA between the first and third periods, so the
+figure is that of a dead clock driver, not a settled pump. The third dead-clock level
+is the last, at a 0.337 V rail, where CLKB rises twice in three periods. Where three
+toggles are printed they all fall in the first level, while the rail rises from rest
+and the lockout starts; every later level toggles at most once. At tt into
+1.5 V and at the 0.14 V level the unloaded rail still falls after 60 us, so that level
+is judged on its last 5 us with 0.14 nA of drift. ``weak`` took 17.5 CPU-minutes for its
+six runs against 31.8.

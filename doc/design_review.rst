@@ -10,7 +10,12 @@ first cut in the same document, which read the first cut's netlists, benches and
 plan, which simulated nothing. Findings 27 to 31 are those of its review of the
 signed-off design, which read the netlists, benches and waveforms and made runs of its
 own outside CI, and findings 32 to 35 those of its review of the lockout plan, whose
-schematic runs were averaged over 15 to 30 us. Each finding gives the failing case, its
+schematic runs were averaged over 15 to 30 us. Findings 36 to 41 are those of its
+review of the lockout landing, which reran ``halfcycle`` with more nodes saved and ran
+the clock driver, the weak stimulus and the lockout cell alone outside CI, and findings
+42 to 46 those of its review of the LDO, lockout and run-time plan, which worked from
+hand calculation and single-device runs. Findings that later work covers name the item
+of ``signoff/pending`` that holds them open. Each finding gives the failing case, its
 severity, the fix taken into the design, and the test or run in this project that
 covers it.
 
@@ -289,8 +294,8 @@ covers it.
        and reads a false -30 nA over a short hold.
      - Blocks the weak row falsely
      - ``weak`` starts with a pumping level and steps its levels in one transient, so
-       the chain is latched when the clock stops; each stopped level is held 20 us and
-       judged on its second half, from the settling run in the design notes.
+       the chain is latched when the clock stops; each stopped level was held 20 us and
+       judged on its second half, and is now held until it settles (finding 40).
      - ``weak``; "Weak: settling and the waveform of one level" in the design notes
    * - 35
      - The model's k table crosses a pole below the lockout: with the factor 5 and a
@@ -301,3 +306,101 @@ covers it.
        never extrapolated, and the model gives no output below the fall point.
      - ``model`` at every corner; the k table's cases with a sign change and with no
        usable bin in ``tests/test_model_fit.tcl``
+   * - 36
+     - The clock driver gives no CLKB below about 0.32 V of rail at slow_cold while the
+       ring is at full swing from 0.26 V: each NOR of the non-overlap latch pulls up
+       through two stacked 4/0.5 um pMOS. RUN rises at 0.286 V there, inside the dead
+       band, and CK's duty is 41 to 45 % at a low rail.
+     - Blocks the product's start at slow_cold; ``osc_start`` passes on OSC alone
+     - Open. ``weak`` now counts the levels at which CK runs while CLK or CLKB does not
+       switch (dead_clock_levels); the latch, the mux's CK pull-up and the own row on
+       CLK and CLKB over the ``osc_start`` samples are the next work.
+     - ``weak`` (dead_clock_levels, printed); ``signoff/pending`` item clock_chain_start
+   * - 37
+     - The lockout is biased from its V_OUT/4 tap, so its speed, hysteresis and rail
+       draw follow V_OUT and the corner: RUN rises at V_OUT/2.6 into 1.0 V and V_OUT/2.9
+       into 1.5 V in a tone at tt, and a step to 0.20 V drops RUN after 21 us at
+       slow_cold.
+     - Costs the output into 1.5 V and the rail budget
+     - Open: a fixed weak-inversion bias.
+     - ``signoff/pending`` items lockout_bias and lockout_response
+   * - 38
+     - RUN cannot fall below a collapsing rail: the output inverter's nMOS is driven
+       from the falling rail, so the mux passes the clock through the bottom of the
+       reverse band for about 0.8 us on each falling flank.
+     - Minor
+     - Open: a stronger output nMOS, with the lockout bench of finding 37.
+     - ``signoff/pending`` item lockout_bias
+   * - 39
+     - The tap reads V_OUT/4.21 to /4.49 at a DC start and V_OUT/4.6 to /4.8 after a
+       100 us V_OUT ramp, because the comparator's gates leak and load the 1:3 divider.
+     - Costs margin on the weak rows after every rise of V_OUT
+     - Open: only the input device on the tap, the divider sized with its gate load,
+       and the fall point over mismatch samples.
+     - ``signoff/pending`` item lockout_bias
+   * - 40
+     - ``weak`` read its worst figure at slow_cold from a window shorter than one CK
+       period, so the window's ends stood in for whole periods; drift and toggles were
+       held by no row.
+     - Costs margin in verification
+     - Each level is held until it holds five CK rises after its settling time and is
+       judged over three whole CK periods, or, with the clock stopped, until the means
+       of its last two 2.5 us windows agree within 0.05 nA and at least 10 us after its
+       step; the bench prints the drift of each draining level, the RUN toggles and
+       the count of dead-clock levels.
+     - ``weak``, ``weak_1v5`` and ``weak_fast`` (CI run); drift and toggle rows with the
+       mend of finding 36
+   * - 41
+     - CI took 58 min on 8 cores and 350 CPU-minutes; ``cosim`` at fast_hot alone ran
+       33 min.
+     - Blocks every later landing
+     - Runs cut to what their figures need, each cut shown at every corner before it
+       stood: ``halfcycle`` from the peak of the half-cycle before, ``osc_start``
+       stopping a passing level at its fourth fall with its first split at 0.25 V,
+       ``cosim`` closing its window after 51 reference edges, the model's ring ramp
+       shortened above 0.30 V, ``weak`` held by the clock of its corner.
+     - The run-time tables in the design notes ("Run time: the cuts", "Run times of
+       the CI run")
+   * - 42
+     - VREG within ± 5 % untrimmed cannot hold over process and temperature with sg13_lv
+       devices alone (about ± 8.5 %), and a reference tilted towards PTAT passes the
+       three locked corners while missing at ss 70 C and ff 0 C.
+     - Blocks the LDO's VREG row, or lets it pass falsely
+     - Taken into the LDO's targets: ± 10 % untrimmed, with tt 0 C and 70 C, ss 70 C
+       and ff 0 C in ``make crossings``.
+     - ``signoff/pending`` item kahtra_ldo
+   * - 43
+     - The load step's absolute floor of 0.85 V contradicts the VREG window, and the
+       LDO's loop needs a buffered pass gate for a crossover of about 500 kHz at 10 uA.
+     - Blocks the load-step row and its fault
+     - Taken into the LDO's targets: undershoot at most 35 mV below VREG before the
+       step; the fault removes the part that sets the second pole.
+     - ``signoff/pending`` item kahtra_ldo
+   * - 44
+     - A start of ``kahtra_top`` from an empty store cannot pass at slow_cold or fit in
+       CI, a 300 nA quiescent limit exceeds the pump's floor, and ideal current-source
+       loads pull VREG below VSS.
+     - Blocks a row and the run-time limit
+     - Taken into the plan: ``top_halfcycle`` from a store precharged to 1.0 V at every
+       corner, quiescent current at most 100 nA, resistor or MOS loads, the start from
+       empty as a make target.
+     - ``signoff/pending`` items kahtra_ldo and kahtra_top
+   * - 45
+     - The lockout's rise point can lie below the clock chain's start with every row
+       met, and a bias on the rail restarts every half-cycle.
+     - Costs margin on the weak rows
+     - Open: one deck prints the chain's start and RUN's rise on the same rail over the
+       ``osc_start`` samples, with an own row on the margin.
+     - ``signoff/pending`` item clock_chain_start
+   * - 46
+     - The cuts first named did not reach the budget, a stopped ``weak`` level was held
+       for clock periods it does not have, and the cost per simulated us rose three to
+       four times between two CI runs with no cause found.
+     - Blocks the CI row
+     - Times compared run by run from the run folders. On the machine of this work
+       eight copies of one 12 us deck took 28 to 34 s each against 25 s alone, far less
+       than the two to three times of the earlier CI runs, which had ``make curves``
+       beside them; no run here isolated more of that cause. Stopped ``weak`` levels
+       are held until settled and running ones for whole CK periods; toggles come from
+       ``weak``.
+     - The run-time tables in the design notes

@@ -4,7 +4,7 @@ set grid
 set key top left
 
 set output out.'/curve_halfcycle.png'
-set title 'Rail and output current, the two half-cycles of the halfcycle run, tt, V_{OUT} = 1.0 V (transistors)'
+set title 'Rail and output current over the halfcycle run, lead-in and measured half-cycle, tt, V_{OUT} = 1.0 V (transistors)'
 set xlabel 'time (us)'
 set ylabel 'rail (V)'
 set y2label 'output current (uA)'
