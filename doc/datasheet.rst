@@ -164,8 +164,9 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Output current and power are averages over the second of two rectified half-cycles of a
-20 kHz tone, with V_OUT held at 1.0 V unless stated.
+Output current and power are averages over one rectified half-cycle of a 20 kHz tone,
+which the run enters from the peak of the half-cycle before, with V_OUT held at 1.0 V
+unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -182,7 +183,7 @@ Output current and power are averages over the second of two rectified half-cycl
      - CI
    * - Output current into 1.0 V
      - slow_cold / fast_hot
-     - 0.551 / 4.09 uA (at least 0.2)
+     - 0.551 / 4.08 uA (at least 0.2)
      - extracted
      - CI
    * - Output current into 1.5 V
@@ -192,22 +193,22 @@ Output current and power are averages over the second of two rectified half-cycl
      - CI
    * - Power from the harvester
      - tt
-     - 6.03 uW (at most 10)
+     - 6.05 uW (at most 10)
      - extracted
      - CI
    * - Efficiency, output over input power
      - tt
-     - 25.5 %
+     - 25.4 %
      - extracted
      - CI
    * - Charge returned from V_OUT, share of the charge delivered
      - tt
-     - 4.00 %
+     - 4.06 %
      - extracted
      - CI
    * - Rail peak at 0.55 V amplitude, 10 mismatch samples
      - slow_cold
-     - 0.544 V worst (at least 0.40)
+     - 0.543 V worst (at least 0.40)
      - schematic rectifier
      - CI
    * - Ring start, lowest DC rail for full swing, 20 mismatch samples
@@ -217,7 +218,7 @@ Output current and power are averages over the second of two rectified half-cycl
      - CI
    * - Ring start, every corner, with the ring's rate there
      - tt / slow_cold / fast_hot
-     - 0.16 / 0.26 / 0.15 V, at 0.062 / 0.059 / 0.73 MHz (at most 0.30 V)
+     - 0.16 / 0.26 / 0.15 V, at 0.062 / 0.059 / 0.74 MHz (at most 0.30 V)
      - schematic ring, extracted loads
      - CI
    * - Reverse leakage from 1.0 V, harvester at rest
@@ -257,7 +258,7 @@ Output current and power are averages over the second of two rectified half-cycl
      - CI
    * - Self-test count error at a 0.5 V rail
      - tt / slow_cold / fast_hot
-     - 1 / 0 / 0 counts (at most 1)
+     - 0 / 0 / 0 counts (at most 1)
      - extracted, counter RTL in d_cosim
      - CI
    * - Model output at 100 Hz into 1.0 V
@@ -267,7 +268,7 @@ Output current and power are averages over the second of two rectified half-cycl
      - CI
    * - Model against transistors, 20 kHz half-cycle
      - tt / slow_cold / fast_hot
-     - 1.68 / 3.18 / 1.50 % (at most 15)
+     - 1.71 / 3.27 / 1.71 % (at most 15)
      - model and extracted
      - CI
 
@@ -277,8 +278,8 @@ Curves
 .. figure:: curve_halfcycle.png
 
    Rail and instantaneous output current over the two half-cycles of the ``halfcycle``
-   run at tt, 20 kHz, V_OUT = 1.0 V (extracted, ``make curves``); the figures are
-   averages over the second. The pump starts once the lockout lets the clock through
+   run at tt, 20 kHz, V_OUT = 1.0 V (extracted, ``make curves`` on the deck before its
+   lead-in, which measured the second of two half-cycles from rest). The pump starts once the lockout lets the clock through
    and follows the rail. Near 20 us the rail falls below V_OUT/N_OFF, the lockout stops
    the clock, and the rail holds on C_RAIL through the zero crossing until it rises past
    the lockout's rise point again. The negative spikes are current that flows back from
@@ -476,7 +477,7 @@ figure is not a settled one (7.1 nA of drift over the level's three CK periods),
 clock driver at a low rail is open (``signoff/pending``).
 
 With RUN tied high (the fault ``run_tied_high``), the same bench at fast_hot reads
--41.5 nA into 1.0 V.
+-77.5 nA into 1.0 V.
 
 Cold start
 ----------
@@ -569,7 +570,7 @@ A ring that never starts gives I_OUT = 0.
 
 The figures are those of the model runs in the CI run; the full tables are in each run's
 ``fit.txt``. k rises as the rail falls, because the switches' drive falls with the rail.
-Against the transistors over the 20 kHz half-cycle the model reads 1.68 / 3.18 / 1.50 % apart at
+Against the transistors over the 20 kHz half-cycle the model reads 1.71 / 3.27 / 1.71 % apart at
 tt, slow_cold and fast_hot (CI run).
 
 .. figure:: curve_frequency.png

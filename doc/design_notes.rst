@@ -981,8 +981,10 @@ Run time: the cuts
 Each run was cut to what its figures need, and every cut was run at all three corners,
 and in the mismatch samples where its rows have them, on the same netlists before it
 stood. "Before" is ``signoff run signoff/kahtra.toml --only spec`` on the landed
-benches, "after" the same run on the cut benches (both on this work's machine, 8 runs
-at once); times are read from the run folders' file times, summed over the runs.
+benches, with up to four sandbox runs beside it on the 8 cores, and "after" is the CI
+run of this tree ("Run times after the cuts"), whose figures equal those of the
+``signoff sim`` runs that first tried each cut. Times are read from the run folders'
+file times and summed over the runs.
 
 ``halfcycle`` started from rest and measured its second half-cycle, 50 us in all. It now
 starts 1 us before the peak of the half-cycle before, ramping the harvester from rest to
@@ -1057,7 +1059,7 @@ size of the landed bench's own step from one half-cycle to the next: a third
 half-cycle of the landed run at slow_cold (a run by hand) reads 0.55362 uA, 2.21319 uW
 and 4.912 %, 0.41 % and 0.56 % from its second. The model's agreement, which runs the
 same deck, reads 1.71, 3.27 and 1.71 % at tt, slow_cold and fast_hot against 1.68, 3.18
-and 1.50 % in the landing's CI run. ``halfcycle`` took 23.5 CPU-minutes against 33.1.
+and 1.50 % in the landing's CI run. ``halfcycle`` took 17.4 CPU-minutes against 33.1.
 
 ``osc_start`` ran every level of its search for 90 us, and bisected from 0.30 V through
 0.10 V and 0.20 V. A level now stops at the first 5 us check after its fourth fall, with
@@ -1067,7 +1069,7 @@ first split is at 0.25 V, with 0.10 V taken as failing. At slow_cold the search 
 failing level still runs its whole 90 us. vfull_v is unchanged in all 23 runs (0.26 V
 at slow_cold and in every sample, 0.16 V at tt, 0.15 V at fast_hot), and fosc_mhz is
 unchanged to its fifth digit in all but fast_hot, 0.7410 against 0.7327 MHz, where the
-rail that sets the 10 % and 90 % thresholds is now taken nearer the ring's start. 26.5
+rail that sets the 10 % and 90 % thresholds is now taken nearer the ring's start. 24.0
 CPU-minutes against 62.4.
 
 ``cosim`` counted over a fixed 65 us window, with the rail rising over 10 us and a
@@ -1077,7 +1079,7 @@ follows the ring's rate: the runs end at 41 us at fast_hot, 53 us at tt and 73 u
 slow_cold. The test phase keeps its six TCLK periods. count_err reads 0 at every corner
 (0, 0 and 1 at fast_hot, slow_cold and tt before), with 53, 51 and 52 reference edges
 against 180, 65 and 107, and rail_mean_v 0.48688, 0.51327 and 0.50458 V against
-0.48694, 0.51330 and 0.50463 V. 16.7 CPU-minutes against 33.9, before the two faults
+0.48694, 0.51330 and 0.50463 V. 16.5 CPU-minutes against 33.9, before the two faults
 that rerun it at slow_cold.
 
 A faster model ring ramp did not stand. With the rail ramped twice as fast from 0.30 to
@@ -1204,5 +1206,97 @@ is the last, at a 0.337 V rail, where CLKB rises twice in three periods. Where t
 toggles are printed they all fall in the first level, while the rail rises from rest
 and the lockout starts; every later level toggles at most once. At tt into
 1.5 V and at the 0.14 V level the unloaded rail still falls after 60 us, so that level
-is judged on its last 5 us with 0.14 nA of drift. ``weak`` took 17.5 CPU-minutes for its
-six runs against 31.8.
+is judged on its last 5 us with 0.14 nA of drift. ``weak`` took 21.0 CPU-minutes for its
+six runs in the CI run against 31.8.
+
+Run times after the cuts
+------------------------
+
+The CI run ``.ci/run`` of this tree on a fresh clone with an empty HOME (2026-12-23,
+8 cores, nothing else running) exited 0 in 21 min 1 s wall and 125 CPU-minutes (the
+run's user time; the simulation runs' own times, read from the run folders' file
+times, add up to 111 CPU-minutes in the spec check of ``signoff/kahtra.toml``, 12 in its
+six faults and 2 in the two drawn blocks' configurations). The spec check took 924 s
+wall and the faults 258 s. Every configuration ended in SIGNOFF PASS. Seconds per run,
+and CPU-minutes per bench against the plan's budget:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow_cold
+     - fast_hot
+     - Other runs
+     - CPU-min
+     - Budget
+   * - halfcycle
+     - 105
+     - 61
+     - 173
+     - 103 into 1.5 V; 58 to 64 for each of 10 samples
+     - 17.4
+     - 22
+   * - osc_start
+     - 80
+     - 58
+     - 101
+     - 51 to 77 for each of 20 samples
+     - 24.0
+     - 30
+   * - cosim, with its two faults
+     - 331
+     - 306
+     - 350
+     - 236 and 256 under the faults, at slow_cold
+     - 24.7
+     - 18 (over)
+   * - model
+     - 366
+     - 228
+     - 594
+     -
+     - 19.8
+     - 18 (over)
+   * - weak, with its fault
+     - 219 (241 into 1.5 V)
+     - 122 (258)
+     - 188 (230)
+     - 123 under the RUN fault
+     - 23.1
+     - 25
+   * - coldstart
+     - 166
+     - 265
+     - 99
+     -
+     - 8.8
+     - 10
+   * - leak, clock_duty, clkgen_gap, stage_leak
+     - 30 (clock_duty)
+     - 17
+     - 46, leak 4
+     - leak 3 to 5 for each of 10 samples; clkgen_gap 1.9 CPU-minutes
+     - 4.2
+     - 8
+   * - other fault reruns
+     -
+     - 111 (model under the rhigh fault)
+     - 3 (leak under the bulk fault)
+     - logic under its fault
+     - 1.9
+     - 12
+   * - flow, logic
+     - 68, 0
+     -
+     -
+     -
+     - 1.1
+     -
+
+The longest single simulation is ``model`` at fast_hot, 594 s. ``cosim`` with its
+faults and ``model`` are over their shares of the plan's table: ``cosim`` needs 51
+reference edges at slow_cold, where the ring runs near 1 MHz, so each of its three runs
+there simulates 73 us of the whole clock chain, and the model's ring ramp stayed as
+landed ("Run time: the cuts"). The whole run is 125 of the 200 CPU-minutes, which
+leaves the 55 that the plan sets aside for the work still to come with 20 to spare.

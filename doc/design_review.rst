@@ -357,10 +357,12 @@ covers it.
      - Runs cut to what their figures need, each cut shown at every corner before it
        stood: ``halfcycle`` from the peak of the half-cycle before, ``osc_start``
        stopping a passing level at its fourth fall with its first split at 0.25 V,
-       ``cosim`` closing its window after 51 reference edges, the model's ring ramp
-       shortened above 0.30 V, ``weak`` held by the clock of its corner.
-     - The run-time tables in the design notes ("Run time: the cuts", "Run times of
-       the CI run")
+       ``cosim`` closing its window after 51 reference edges, ``weak`` held by the
+       clock of its corner. A faster model ring ramp moved the k table and was not
+       taken. The CI run of these cuts took 21 min 1 s and 125 CPU-minutes, with
+       ``cosim`` and ``model`` over their shares of the plan.
+     - The run-time tables in the design notes ("Run time: the cuts", "Run times
+       after the cuts"); ``signoff/pending`` item run_budget
    * - 42
      - VREG within ± 5 % untrimmed cannot hold over process and temperature with sg13_lv
        devices alone (about ± 8.5 %), and a reference tilted towards PTAT passes the

@@ -33,24 +33,30 @@ simulated from their extracted layouts (capacitance only), and `kahtra_fbr`,
 `kahtra_rosc`, `kahtra_lockout` and `kahtra_tmux` from their schematics, as the run's
 notes say. The two drawn blocks' own rows are on their extracted netlists alone. The
 model rows come from the real-number model (`model/kahtra_model.sv`), fitted at each
-corner by the `model` bench from runs of the same netlists. All three configurations end in SIGNOFF PASS. The run took 64 min 11 s wall and
-350 CPU-minutes on 8 cores, with the tail of a `make curves` run beside it for its first
-55 minutes, which is over the 30 minutes that CI aims at (`signoff/pending`).
+corner by the `model` bench from runs of the same netlists. All three configurations
+end in SIGNOFF PASS. The run took 21 min 1 s wall and 125 CPU-minutes on 8 cores, with
+nothing else on the machine, within the 30 minutes that CI aims at; its longest single
+simulation, `model` at fast_hot, took 9.9 minutes (design notes, "Run times after the
+cuts"). Against the landed tree's run, `halfcycle` now starts at the
+peak of the half-cycle before the one it measures, and `osc_start`, `cosim` and `weak`
+hold each run only as long as the corner needs, which moved the figures by the amounts
+that the design notes give ("Run time: the cuts", "Weak: whole clock periods and
+settled stops").
 
 | Row | Limit | Corner | Figure | Bench | Status |
 |---|---|---|---|---|---|
 | iout_typ | at least 1.0 uA | tt | 1.54 uA | halfcycle | met |
-| iout | at least 0.2 uA | every corner | 0.551 uA at slow_cold (1.54 tt, 4.09 fast_hot) | halfcycle | met |
-| rail_peak | at least 0.40 V | slow_cold, 10 samples | 0.544 V worst (0.544 to 0.545) | halfcycle | met (schematic rectifier) |
+| iout | at least 0.2 uA | every corner | 0.551 uA at slow_cold (1.54 tt, 4.08 fast_hot) | halfcycle | met |
+| rail_peak | at least 0.40 V | slow_cold, 10 samples | 0.543 V worst (0.543 to 0.545) | halfcycle | met (schematic rectifier) |
 | osc_start | at most 0.30 V | slow_cold, 20 samples | 0.26 V in every sample | osc_start | met (schematic ring) |
 | osc_startup | at most 0.30 V | every corner | 0.26 V at slow_cold (0.16 tt, 0.15 fast_hot) | osc_start | met |
-| pin | at most 10 uW | tt | 6.03 uW | halfcycle | met |
+| pin | at most 10 uW | tt | 6.05 uW | halfcycle | met |
 | leak | at most 20 nA | fast_hot | 7.77 nA | leak | met |
-| cosim_count | at most 1 count | every corner | 1 at tt (0 slow_cold, 0 fast_hot) | cosim | met |
-| efficiency (stretch) | at least 15 % | tt | 25.5 % | halfcycle | met |
+| cosim_count | at most 1 count | every corner | 0 at every corner | cosim | met |
+| efficiency (stretch) | at least 15 % | tt | 25.4 % | halfcycle | met |
 | iout_1v5 (stretch) | at least 1.0 uA | tt | 1.16 uA | halfcycle | met |
 | model_iout | at least 0.2 uA | every corner | 0.557 uA at slow_cold (1.56 tt, 4.16 fast_hot) | model | met (model) |
-| model_agree | at most 15 % | tt | 1.68 % (model 1.563 uA, transistors 1.537 uA) | model | met |
+| model_agree | at most 15 % | tt | 1.71 % (model 1.563 uA, transistors 1.537 uA) | model | met |
 | logic_bench | no failed check | RTL | 0 of 1127 checks | logic | met |
 | logic_reset | no unknown bit | RTL | 0 | logic | met |
 | flow_violations | none | slow and fast Liberty | 0 | flow | met |
@@ -64,16 +70,16 @@ Own rows, beside the specification's:
 | leak_samples | at most 20 nA | fast_hot, 10 samples | 8.35 nA worst (7.64 to 8.35) | leak | met |
 | leak_balanced | no stage | fast_hot | 0 stages balanced | leak | met |
 | leak_settled | at most 1 % | fast_hot | 0.0002 % over the last 1 ms | leak | met |
-| reverse_share | at most 5 % | tt | 4.00 % | halfcycle | met |
+| reverse_share | at most 5 % | tt | 4.06 % | halfcycle | met |
 | cosim_rail | 0.47 to 0.53 V | every corner | 0.487 to 0.513 V (0.505 tt, 0.513 slow_cold, 0.487 fast_hot) | cosim | met |
 | cosim_count_slow | at most 1 count | slow_cold | 0 | cosim | met |
 | model_iout_slow | at least 0.2 uA | slow_cold | 0.557 uA | model | met (model) |
-| model_agree_slow | at most 15 % | slow_cold | 3.18 % (model 0.569 uA, transistors 0.551 uA) | model | met |
-| model_agree_fast | at most 15 % | fast_hot | 1.50 % (model 4.152 uA, transistors 4.091 uA) | model | met |
+| model_agree_slow | at most 15 % | slow_cold | 3.27 % (model 0.569 uA, transistors 0.551 uA) | model | met |
+| model_agree_fast | at most 15 % | fast_hot | 1.71 % (model 4.152 uA, transistors 4.083 uA) | model | met |
 | clock_duty | 45 to 55 % | every corner | 48.2 % at fast_hot (49.1 tt, 48.8 slow_cold) | clock_duty | met |
-| weak | at least -20 nA | every corner, V_OUT 1.0 V | -13.96 nA at slow_cold (-4.03 tt, -2.63 fast_hot) | weak | met |
-| weak_1v5 | at least -20 nA | every corner, V_OUT 1.5 V | -8.70 nA at tt (-7.06 slow_cold, -3.84 fast_hot) | weak | met |
-| weak_fast | at least -20 nA | fast_hot | -2.63 nA | weak | met |
+| weak | at least -20 nA | every corner, V_OUT 1.0 V | -12.32 nA at slow_cold (-4.85 tt, -2.46 fast_hot) | weak | met |
+| weak_1v5 | at least -20 nA | every corner, V_OUT 1.5 V | -4.19 nA at tt (-3.16 slow_cold, -3.42 fast_hot) | weak | met |
+| weak_fast | at least -20 nA | fast_hot | -2.46 nA | weak | met |
 | coldstart | at most 300 us | every corner | 162 us at slow_cold (61.8 tt, 18.7 fast_hot) | coldstart | met |
 | stage_leak | at most 10 nA | every corner | 7.05 nA at fast_hot (0.27 tt, 0.022 slow_cold) | stage_leak, extracted stage alone | met |
 | clk_gap | above 0 ns | every corner | 1.32 ns at fast_hot (2.60 tt, 6.50 slow_cold) | clkgen_gap, extracted driver with four extracted stages | met |
@@ -86,7 +92,7 @@ contact (lvs of `kahtra_cp_stage`), the level shifter's input cut and the test m
 TCLK input tied to VSS (spec:cosim_count_slow, through the bench's test phase), the
 ring's bias rhigh ten times too long (spec:model_iout_slow), the mux's RUN wired to the
 rail (spec:weak_fast), and the counter's window edge detector on the first synchroniser
-flop (spec:logic_bench). Under the RUN fault `weak` reads -41.7 nA at fast_hot, under
+flop (spec:logic_bench). Under the RUN fault `weak` reads -77.5 nA at fast_hot, under
 the rhigh fault the model gives 0.168 uA at slow_cold, and under the bulk fault the chain
 leaks 26 mA (CI run). The datasheet is `doc/datasheet.rst`, with
 its curves drawn by `make curves` and `make sweep` and the absolute maximum ratings by
@@ -94,7 +100,7 @@ its curves drawn by `make curves` and `make sweep` and the absolute maximum rati
 
 | Curve | |
 |---|---|
-| ![half-cycle](doc/curve_halfcycle.png) | Rail and output current over the two half-cycles of `halfcycle` at tt (extracted, `make curves`) |
+| ![half-cycle](doc/curve_halfcycle.png) | Rail and output current over the two half-cycles of the landed `halfcycle` deck at tt (extracted, `make curves` before the lead-in of this tree) |
 | ![output against V_OUT](doc/curve_iout_vout.png) | Output current against V_OUT at three corners (model), with the transistor figures at tt (`make curves`) |
 | ![output against harvester frequency](doc/curve_frequency.png) | Output current against the harvester's frequency, 10 Hz to 100 kHz, at tt (model, `make sweep`) |
 
