@@ -70,44 +70,43 @@ while level lt length(harvester)
   end
   let ck = v(xcore.ck) - half
   let rises = (ck[0,n-1] lt 0) & (ck[1,n] ge 0)
-  let late = time[1,n] gt (begin + settle)
-  let marks = rises * late
+  let marks = rises * (time[1,n] gt from)
   let ck_rises = floor(mean(marks) * length(marks) + 0.5)
   let marks = rises * (time[1,n] gt (now - 5u))
   let recent = floor(mean(marks) * length(marks) + 0.5)
   let gate = v(xcore.run) - 0.5 * v(xcore.rail)
-  let decided = 0
   let kind = 0
 
   if ck_rises ge 5
-    let decided = 1
     let kind = 1
     set judged = "over three clock periods"
   end
-  if (decided eq 0) & (since ge 10u) & (recent eq 0)
-    let w0 = now - 5u
-    let w1 = now - 2.5u
+  if (kind eq 0) & (since ge 10u)
+    let t1 = now - 5u
+    let t3 = now - 2.5u
+    let t4 = now
     let q = integ(i(vout))
-    meas tran qa find q at=$&w0
-    meas tran qb find q at=$&w1
-    let qc = q[n]
-    let early = (qb - qa) / 2.5u * 1e9
-    let lately = (qc - qb) / 2.5u * 1e9
-    if abs(early - lately) le 0.05
-      let decided = 1
+    meas tran qa find q at=$&t1
+    meas tran qc find q at=$&t3
+    let qd = q[n]
+    let whole = (qd - qa) / 5u * 1e9
+    let first = (qc - qa) / 2.5u * 1e9
+    let third = (qd - qc) / 2.5u * 1e9
+    let clk_rises = 0
+    let clkb_rises = 0
+    if (recent eq 0) & (abs(first - third) le 0.05)
       let kind = 2
       set judged = "settled with the clock stopped"
     end
-  end
-  if (decided eq 0) & (since ge 60u)
-    let decided = 1
-    let kind = 3
-    set judged = "unsettled after 60 us"
+    if (kind eq 0) & (since ge 60u)
+      let kind = 3
+      set judged = "unsettled after 60 us"
+    end
   end
 
-  if decided
-    let q = integ(i(vout))
+  if kind gt 0
     if kind eq 1
+      let q = integ(i(vout))
       meas tran t1 when v(xcore.ck)=$&half rise=1 from=$&from
       meas tran t2 when v(xcore.ck)=$&half rise=2 from=$&from
       meas tran t3 when v(xcore.ck)=$&half rise=3 from=$&from
@@ -129,18 +128,6 @@ while level lt length(harvester)
       if (clk_rises lt 3) | (clkb_rises lt 3)
         let dead_levels = dead_levels + 1
       end
-    else
-      let t1 = now - 5u
-      let t3 = now - 2.5u
-      let t4 = now
-      meas tran qa find q at=$&t1
-      meas tran qc find q at=$&t3
-      let qd = q[n]
-      let whole = (qd - qa) / 5u * 1e9
-      let first = (qc - qa) / 2.5u * 1e9
-      let third = (qd - qc) / 2.5u * 1e9
-      let clk_rises = 0
-      let clkb_rises = 0
     end
     meas tran vrail avg v(xcore.rail) from=$&t1 to=$&t4
     let vlevel = harvester[level]
