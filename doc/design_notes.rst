@@ -1209,6 +1209,16 @@ and the lockout starts; every later level toggles at most once. At tt into
 is judged on its last 5 us with 0.14 nA of drift. ``weak`` took 21.0 CPU-minutes for its
 six runs in the CI run against 31.8.
 
+Weak: a mean over no time
+-------------------------
+
+The first spec run of the new ``weak`` (``signoff run --only spec`` on this work's
+machine) failed weak_1v5 at fast_hot into 1.5 V with no value: at one 1 us check the
+level's settling time had passed by 0.2 ns, and the mean rail over that window found
+no timepoint, so signoff voided the run. Fix: the threshold for CK is taken from the
+rail's mean since the settling time only once that window is 0.5 us long, and from the
+present rail before that.
+
 Run times after the cuts
 ------------------------
 
