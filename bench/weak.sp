@@ -29,15 +29,19 @@ xcore AC1 AC2 VOUT 0 VDD_T TEST_EN TCLK OSC_T kahtra_core
 * and the way back up crosses the lockout's rise point.
 * A level is judged in 1 us chunks of the run. Where CK rises five times through
 * half the rail after the level's settling time, the mean output current is taken
-* over its first three whole CK periods, so the hold follows the clock of the
-* corner. Otherwise a level with no CK rise in its last 5 us is held until the means
-* of its last two 2.5 us windows lie within 0.05 nA of each other, and at least 10 us
-* after its step, as a stopped level settles 10 to 15 us after it. A level still
-* undecided after 60 us is judged on its last 5 us. The settling time is 2 us after
+* over the three whole CK periods before the latest rise, so the hold follows the
+* clock of the corner and the first period, in which the rail still moves, is left
+* out. A draining level whose first and third periods differ by more than 0.5 nA is
+* held for more periods, up to the twelfth rise. A level with no CK rise in its last
+* 5 us is held until the means of its last two 2.5 us windows lie within 0.05 nA of
+* each other, and at least 10 us after its step, as a stopped level settles 10 to
+* 15 us after it. A level with a stopped clock still undecided after 60 us is judged
+* on its last 5 us. The settling time is 2 us after
 * the ramp, and 4 us for the first level, whose figure only has to be positive.
 * The drift of a draining level is the difference of its first and third periods,
 * or of its last two windows. A level whose periods hold fewer than three rises of
-* CLK or of CLKB through half the rail counts as a dead clock
+* CLK or of CLKB through half the rail counts as a dead clock. RUN's toggles are
+* counted from the second level on, because the first starts from rest
 .control
 let vo = @vout[dc]
 compose fractions values 0.40 0.30 0.27 0.24 0.21 0 0.24 0.30 0.36
@@ -78,8 +82,26 @@ while level lt length(harvester)
   let kind = 0
 
   if ck_rises ge 5
+    let q = integ(i(vout))
+    let r1 = ck_rises - 3
+    let r2 = ck_rises - 2
+    let r3 = ck_rises - 1
+    meas tran t1 when v(xcore.ck)=$&half rise=$&r1 from=$&from
+    meas tran t2 when v(xcore.ck)=$&half rise=$&r2 from=$&from
+    meas tran t3 when v(xcore.ck)=$&half rise=$&r3 from=$&from
+    meas tran t4 when v(xcore.ck)=$&half rise=$&ck_rises from=$&from
+    meas tran qa find q at=$&t1
+    meas tran qb find q at=$&t2
+    meas tran qc find q at=$&t3
+    meas tran qd find q at=$&t4
+    let whole = (qd - qa) / (t4 - t1) * 1e9
+    let first = (qb - qa) / (t2 - t1) * 1e9
+    let third = (qd - qc) / (t4 - t3) * 1e9
     let kind = 1
     set judged = "over three clock periods"
+    if (whole lt 0) & (abs(third - first) gt 0.5) & (ck_rises lt 12)
+      let kind = 0
+    end
   end
   if (kind eq 0) & (since ge 10u)
     let t1 = now - 5u
@@ -98,7 +120,7 @@ while level lt length(harvester)
       let kind = 2
       set judged = "settled with the clock stopped"
     end
-    if (kind eq 0) & (since ge 60u)
+    if (kind eq 0) & (since ge 60u) & (ck_rises lt 5)
       let kind = 3
       set judged = "unsettled after 60 us"
     end
@@ -106,18 +128,6 @@ while level lt length(harvester)
 
   if kind gt 0
     if kind eq 1
-      let q = integ(i(vout))
-      meas tran t1 when v(xcore.ck)=$&half rise=1 from=$&from
-      meas tran t2 when v(xcore.ck)=$&half rise=2 from=$&from
-      meas tran t3 when v(xcore.ck)=$&half rise=3 from=$&from
-      meas tran t4 when v(xcore.ck)=$&half rise=4 from=$&from
-      meas tran qa find q at=$&t1
-      meas tran qb find q at=$&t2
-      meas tran qc find q at=$&t3
-      meas tran qd find q at=$&t4
-      let whole = (qd - qa) / (t4 - t1) * 1e9
-      let first = (qb - qa) / (t2 - t1) * 1e9
-      let third = (qd - qc) / (t4 - t3) * 1e9
       let clk = v(xcore.clk) - half
       let clkb = v(xcore.clkb) - half
       let inside = (time[1,n] gt t1) & (time[1,n] le t4)
@@ -147,7 +157,7 @@ while level lt length(harvester)
     if drift gt drift_max
       let drift_max = drift
     end
-    if toggles gt toggles_max
+    if (toggles gt toggles_max) & (level gt 0)
       let toggles_max = toggles
     end
 

@@ -595,7 +595,7 @@ Layout
      - 8411 um²
      - ``doc/kahtra_cp_stage.png``
    * - ``kahtra_clkgen``
-     - 4444 um²
+     - 4497 um²
      - ``doc/kahtra_clkgen.png``
 
 Both are drawn by Magic scripts under ``layout/`` with the kit's device generators, are

@@ -714,14 +714,19 @@ Lockout: the first comparator
 
 The lockout compares the rail with V_OUT/4. The tap comes from four diode-connected pMOS
 with each bulk on its own source, so the four are equal two-terminal devices and the tap
-is V_OUT/4 at any current (0.2500 V from 1.0 V at every corner, cell alone with no
-load). With L = 100 um they draw 1.6 nA from 1.5 V at fast_hot and 0.4 pA from 1.0 V at
+is V_OUT/4 at any current when nothing else loads it (0.2500 V from 1.0 V at every
+corner in a run of the stack alone). With L = 100 um they draw 1.6 nA from 1.5 V at fast_hot and 0.4 pA from 1.0 V at
 slow_cold. At those currents the gate leakage of the comparator's input moves the tap:
 0.13 pA at a 0.25 V gate on a 2 x 2 um device at tt, which pulled a first stack of
 eight devices of L = 10 um (1.8 pA) down to 0.235 V. A 1:3 MIM divider beside the stack
 holds the ratio while V_OUT moves. The stack of L = 100 um carries 10 pA at tt and
-230 pA at fast_hot from 1.0 V, against about 0.2 and 4 pA of gate leakage scaled from
-those runs to the input device (W 0.3, L 24 um), a tap about 1 % low.
+230 pA at fast_hot from 1.0 V. The estimate made here, about 0.2 and 4 pA of gate
+leakage scaled to the input device (W 0.3, L 24 um) and a tap about 1 % low, left out
+the other gates on the tap. With the whole comparator attached (about 25 um² of gates
+on the tap) the design review's DC runs read the tap at V_OUT/4.21 at tt, V_OUT/4.49 at
+slow_cold and V_OUT/4.10 at fast_hot, and 200 us after V_OUT ramps from 0 in 100 us at
+V_OUT/4.6 to /4.8, because those gates add about 55 fF to the 1:3 divider (design
+review, finding 39). The ``lockout`` bench now prints the tap's error after a ramp.
 
 The first comparator was an nMOS pair with a pMOS mirror and an inverter on its output,
 the tail on the rail or on the tap. Its fall point read N_OFF of 3.0 to 4.95 over the
@@ -1310,3 +1315,155 @@ reference edges at slow_cold, where the ring runs near 1 MHz, so each of its thr
 there simulates 73 us of the whole clock chain, and the model's ring ramp stayed as
 landed ("Run time: the cuts"). The whole run is 125 of the 200 CPU-minutes, which
 leaves the 55 that the plan sets aside for the work still to come with 20 to spare.
+
+Clock driver: a NAND latch at the ring's start
+----------------------------------------------
+
+The design review found the clock driver dead between the ring's start and about 0.32 V
+at slow_cold (finding 36). Sandbox runs of the ring, mux, clock driver and four stages
+into 1.0 V on a rail held at a DC level through 500 ohm at slow_cold (schematic cells
+with the stages extracted, 100 us each) showed three causes. At a 0.27 V rail this kit's
+pMOS carries about 30 times less than its nMOS at the same gate voltage (1.2 against
+35 nA at W/L 1/0.5, ss and 0 C, against 15 and 395 nA at tt), so every rising node is
+slow and the two stacked 4 um pMOS of each NOR took about 3 us to lift the latch's
+output. The mux's CK pull-up (2 um) gave CK a duty of 41.8 % at a 0.27 V rail, 42.1 %
+at 0.29 V and 42.6 % at 0.31 V, so CK's short phase was 2.7 us of a 7.3 us period at
+0.29 V. And the x4 taper behind the latch shortens every pulse by the rise times of its
+stages, so CLKB's pulse was swallowed before the plate drivers: at a 0.29 V rail CLK
+toggled at full swing and CLKB stayed below 3 mV.
+
+Three changes were tried at 0.29 V, each with the mux as drawn and then with its pMOS
+doubled on the clock path. NOR pull-ups four times wider (16 um) left CLK stuck: their
+gates load CK, whose duty fell to 30 %. A NAND latch (two parallel 4 um pMOS, two
+series 2 um nMOS, and one 2u/1u inverter to each taper, so that CLK keeps its phase)
+still lost CLKB with the old mux, and switched fully once the mux's pMOS on the clock
+path were doubled and its CK pull-up made 8 um (CK's duty 51.0 % at 0.26 V, 50.8 % at
+0.27 V, 50.4 % at 0.29 V). A NAND latch with 8 um pMOS overlapped the phases (both above
+a third of the rail together), because its faster break closed the gap. The NAND latch
+with 4 um pull-ups and the mended mux was taken: in those runs CLK and CLKB swing fully
+without overlap at 0.26, 0.27 and 0.28 V, and CK's duty at low rails is 52.1 % at tt
+(0.22 V) and 54.2 % at fast_hot (0.20 V). The clock driver was redrawn for it
+(4497 um² against 4444); its extracted non-overlap gap (``signoff run
+signoff/kahtra_clkgen.toml``) is 2.1 ns at tt, 3.4 ns at slow_cold and 1.4 ns at
+fast_hot.
+
+Osc_start: the clock driver's start and RUN's rise
+--------------------------------------------------
+
+``osc_start`` now judges CLK and CLKB at every level it runs, with the ring: both must
+reach below 10 % and above 90 % of the rail four times within 90 us and never stand
+together above half the rail from CLK's second rise on. The search for the clock
+driver's start goes on from the ring's bracket, so it costs a level only where the two
+differ. It then ramps a second lockout, on its own rail into the same 1.0 V, from 0.20
+to 0.36 V in 240 us with the rest of the circuit at rest, and prints where RUN last
+rises and its height above the rail at the driver's start. A first version swept that
+lockout at DC with the whole circuit in the matrix; at slow_cold every point of the
+sweep fell back from gmin and source stepping to a transient operating point, and
+single runs took many minutes, so the ramp replaced it. The ramp's rise point holds
+the comparator's lag: at slow_cold into 1.0 V the landed lockout rises at 0.286 V on
+the ramp (26 mV above the driver's start at a 0.260 V rail, ``signoff sim``) but at
+0.251 V on the static sweep of ``lockout_dc``, below the driver's start. Between the
+two the ring itself does not start (0.26 V), so a raised RUN there passes no clock.
+
+Lockout: a fixed bias not reached
+---------------------------------
+
+Finding 37 asks for a comparator whose tail and loads take a fixed weak-inversion
+current. Four designs were tried on the cell alone, none kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Circuit
+     - Result
+   * - 1
+     - Stack and 1:3 divider kept, only the input pair on the tap; a beta multiplier on
+       the rail (pMOS mirror 2 x 8/0.5 um, nMOS 1/4 against 8 x 1/4 um, rhigh of
+       2000 um, a long start-up nMOS, a 6 x 6 um hold capacitor); pair 1/10 um on an
+       nMOS tail, 2/0.5 um pMOS mirror in the ratio 9:7, switched 13-unit hysteresis,
+       three inverters
+     - tt switches (N_OFF 3.73 into 1.0 V, 36.8 mV, 28 nA from a 0.31 V rail);
+       slow_cold and fast_hot never switch
+   * - 2
+     - Attempt 1 with the mirror 20:16:28, nMOS 2/4 um in the bias and tail
+     - tt N_OFF 3.83, 34.9 mV; slow_cold never switches, fast_hot stops on a
+       timestep too small
+   * - 3
+     - Attempt 2 with the pair at 2/4 um
+     - tt N_OFF 3.33; slow_cold and fast_hot never switch
+   * - 4
+     - The landed comparator (pair 0.3/24 um, mirror 8/1 um, second stage matched)
+       with the tail and the second stage's nMOS on a bias from the rail (an rhigh of
+       2000 to 8000 um into an nMOS diode of 1 to 10 um width at L 2 or 4 um, mirrored
+       1:1 to 1:10), a hold capacitor on the bias, the cold-start pMOS removed and the
+       output nMOS 1 um wide
+     - Static DC sweeps at tt and fast_hot, and at slow_cold into 1.5 V: N_OFF 3.76
+       to 4.06 and 29 to 60 mV of hysteresis, 16 to 169 nA from a 0.57 V rail; at slow_cold into 1.0 V RUN fell
+       between 0.14 and 0.20 V against a tap of 0.246 V, and single operating points
+       there gave two bias states at neighbouring rail voltages, so no figure at
+       slow_cold could be trusted
+
+Attempts 1 to 3 were a helper's runs in this work, attempt 4 runs of ``lockout_dc``'s
+sweeps by hand. The cause is headroom at a 0.24 V rail, where RUN must fall into 1.0 V.
+A fixed current gives the pair a gate-source voltage that moves by about 0.2 V from ss
+and 0 C to ff and 70 C (an nMOS of W/L 1 carries 1 nA at 0.17 V at ss and 0 C and at
+about 0 V at ff and 70 C), while the rail leaves about 0.2 V for the pair, its tail and
+its load. At fast_hot the pair's source node then sits near the tap and its drains have
+no swing, and at slow_cold a pMOS mirror at a source-gate voltage of 0.14 V carries
+0.3 nA and holds the pair in triode. The landed design works at every corner because
+its tail is biased from the tap, which keeps the pair's source near VSS, and that is the
+dependence on V_OUT that the finding names. The lockout stays as landed, with its rows
+in ``signoff/pending`` at their figures, and the fixed bias stays open there as
+lockout_bias.
+
+Lockout benches
+---------------
+
+``lockout_dc`` sweeps an ideal rail down and up at V_OUT 1.0 and 1.5 V with the mux as
+RUN's load and prints the static fall point as N_OFF, the hysteresis, and the draw from
+VOUT and from the rail; it is cheap enough to run the mismatch samples. ``lockout``
+adds the bridge at rest for the rail's reservoir and prints the fall point 200 us after
+a 100 us V_OUT ramp, the tap's error then, the comparator's lag at a 100 Hz tone's
+slope, the response to rail steps, the start from a dead rail, RUN with an empty store
+and RUN on a collapsing rail. Failures met while writing them:
+
+- With steps of up to 200 ns the slow ramps stopped on "timestep too small" at the
+  rail; 50 ns holds.
+- Every analysis opens a new plot, and a vector made after one analysis is not seen by
+  the next; values that cross analyses are kept in set variables and the control block
+  returns to the const plot before it makes new ones.
+- A DC sweep of the rail through 500 ohm with the bridge on it failed to converge at
+  slow_cold, so the static points come from ``lockout_dc`` on an ideal source.
+- At slow_cold the comparator carries picoamperes, below ngspice's default abstol of
+  1 pA, and the sweeps settled on points that were not solutions (a hysteresis of
+  -18 mV); ``lockout_dc`` sets abstol to 1 fA.
+- The landed cell stands with RUN high at DC on rails of about 0.17 to 0.20 V at
+  slow_cold before RUN falls, so the rise point is the last rise of the upward sweep.
+- Into 1.5 V the landed cell's RUN rises more than 150 mV above the tap, so the
+  ramps start 250 mV above it.
+
+Weak: a slipped CLK edge while the rail settles
+-----------------------------------------------
+
+The first ``weak`` run at slow_cold on the new clock driver (``signoff sim``) counted
+the 0.30 V level as a dead clock: CLK rose twice and CLKB three times in the level's
+first three CK periods, and the level read -3.16 nA with 2.6 nA of drift, while the rail
+still fell from the level before. As the rail falls the driver's delay grows, and one
+CLK rise slipped out of the window. Judging the second to fifth rises removed the dead
+clock but left the drift (-3.17 nA, 2.67 nA, in the spec run of this work). Fix: a
+running level is judged over the three CK periods before its latest rise, and a
+draining one whose first and third periods differ by more than 0.5 nA is held for more
+periods, up to its twelfth rise. In ``signoff sim`` at slow_cold the level is then held
+69 us (eight rises) and reads +0.24 nA with no drift, and the worst level into 1.0 V is
+the stopped one at 0.14 V, -0.52 nA; into 1.5 V the figures did not change
+(-3.18 nA).
+
+Model: V_START from CLK and CLKB
+--------------------------------
+
+The model's fit took V_START from the first ring period at full swing. It now takes the
+first period in which OSC, CLK and CLKB all swing below 10 % and above 90 % of the
+period's mean rail and CLK and CLKB never stand together above half of it, followed by
+five more, from the same ramped run. ``tests/test_model_fit.tcl`` covers a dead CLKB,
+overlapping phases and a missing CLKB column.

@@ -312,32 +312,44 @@ covers it.
        through two stacked 4/0.5 um pMOS. RUN rises at 0.286 V there, inside the dead
        band, and CK's duty is 41 to 45 % at a low rail.
      - Blocks the product's start at slow_cold; ``osc_start`` passes on OSC alone
-     - Open. ``weak`` now counts the levels at which CK runs while CLK or CLKB does not
-       switch (dead_clock_levels); the latch, the mux's CK pull-up and the own row on
-       CLK and CLKB over the ``osc_start`` samples are the next work.
-     - ``weak`` (dead_clock_levels, printed); ``signoff/pending`` item clock_chain_start
+     - A NAND latch (parallel 4 um pMOS pull-ups, series 2 um nMOS) with an inverter to
+       each taper, the mux's pMOS on the clock path doubled and its CK pull-up 8 um;
+       the clock driver redrawn. In sandbox runs at slow_cold CLK and CLKB swing fully
+       from a 0.26 V rail and CK's duty is 50.4 to 51.0 % between 0.26 and 0.29 V
+       (design notes, "Clock driver: a NAND latch at the ring's start"). The model's
+       V_START is fitted from CLK and CLKB.
+     - ``chain_start`` over the 20 ``osc_start`` samples at slow_cold; ``weak_dead_clock``
+       and ``weak_dead_clock_1v5`` at every corner; ``clk_gap``; ``model``
    * - 37
      - The lockout is biased from its V_OUT/4 tap, so its speed, hysteresis and rail
        draw follow V_OUT and the corner: RUN rises at V_OUT/2.6 into 1.0 V and V_OUT/2.9
        into 1.5 V in a tone at tt, and a step to 0.20 V drops RUN after 21 us at
        slow_cold.
      - Costs the output into 1.5 V and the rail budget
-     - Open: a fixed weak-inversion bias.
-     - ``signoff/pending`` items lockout_bias and lockout_response
+     - Open. Four designs with a fixed bias were tried and none switched at every
+       corner at a 0.24 V rail (design notes, "Lockout: a fixed bias not reached"); the
+       landed cell stays. The ``lockout`` and ``lockout_dc`` benches hold its fall
+       point, hysteresis, response, start, draw and tap at every corner.
+     - ``lockout_*`` rows; ``signoff/pending`` item lockout_bias and the lockout rows
+       that the landed cell misses
    * - 38
      - RUN cannot fall below a collapsing rail: the output inverter's nMOS is driven
        from the falling rail, so the mux passes the clock through the bottom of the
        reverse band for about 0.8 us on each falling flank.
      - Minor
-     - Open: a stronger output nMOS, with the lockout bench of finding 37.
-     - ``signoff/pending`` item lockout_bias
+     - Open, with the comparator of finding 37 (a 1 um output nMOS was part of attempt
+       4 there).
+     - ``lockout_collapse`` at every corner; ``signoff/pending``
    * - 39
      - The tap reads V_OUT/4.21 to /4.49 at a DC start and V_OUT/4.6 to /4.8 after a
        100 us V_OUT ramp, because the comparator's gates leak and load the 1:3 divider.
      - Costs margin on the weak rows after every rise of V_OUT
-     - Open: only the input device on the tap, the divider sized with its gate load,
-       and the fall point over mismatch samples.
-     - ``signoff/pending`` item lockout_bias
+     - Open, with the comparator of finding 37: the landed tail and second stage are
+       biased from the tap, so they stay on it. The tap's error after a ramp and the
+       fall point over mismatch samples are now held by rows.
+     - ``lockout_tap`` at every corner; ``lockout_noff_low_samples`` and
+       ``lockout_noff_high_samples`` over 10 samples at slow_cold and fast_hot;
+       ``signoff/pending``
    * - 40
      - ``weak`` read its worst figure at slow_cold from a window shorter than one CK
        period, so the window's ends stood in for whole periods; drift and toggles were
@@ -348,8 +360,8 @@ covers it.
        of its last two 2.5 us windows agree within 0.05 nA and at least 10 us after its
        step; the bench prints the drift of each draining level, the RUN toggles and
        the count of dead-clock levels.
-     - ``weak``, ``weak_1v5`` and ``weak_fast`` (CI run); drift and toggle rows with the
-       mend of finding 36
+     - ``weak``, ``weak_1v5`` and ``weak_fast``; ``weak_drift``, ``weak_toggles`` and
+       ``weak_dead_clock`` at both output voltages
    * - 41
      - CI took 58 min on 8 cores and 350 CPU-minutes; ``cosim`` at fast_hot alone ran
        33 min.
@@ -391,9 +403,12 @@ covers it.
      - The lockout's rise point can lie below the clock chain's start with every row
        met, and a bias on the rail restarts every half-cycle.
      - Costs margin on the weak rows
-     - Open: one deck prints the chain's start and RUN's rise on the same rail over the
-       ``osc_start`` samples, with an own row on the margin.
-     - ``signoff/pending`` item clock_chain_start
+     - ``osc_start`` prints the clock driver's start and, from a second lockout ramped
+       on its own rail into 1.0 V, RUN's rise and its height above that start. The
+       landed lockout's rise lies within a few millivolts of the start or below it, so
+       the margin row is open with the lockout's bias.
+     - ``run_margin`` over the 20 ``osc_start`` samples at slow_cold;
+       ``signoff/pending``
    * - 46
      - The cuts first named did not reach the budget, a stopped ``weak`` level was held
        for clock periods it does not have, and the cost per simulated us rose three to

@@ -154,59 +154,62 @@ proc inverter {name side u wp nfp wn nfn u_out width} {
     gate_riser $side $u $finger_n $finger_p
 }
 
-# input inverter on the axis, output CKN to the CLKB side
+# input inverter on the axis, output CKN to the CLK side
 inverter 0 1 0 2 1 1 1 1.04 0.3
 shape 1 via2 0.94 [expr {$track_ckn - 0.1}] 1.14 [expr {$track_ckn + 0.1}]
 via_stack 1 0 $track_ck
 
 # mirrored halves, X1 and CLK on the left, X2 and CLKB on the right
 foreach side {-1 1} index {1 2} {
-    set u_nor_b 3.0
-    set u_nor_a 5.5
+    set u_nand_a 3.0
+    set u_nand_b 5.0
     set u_x 1.96
 
-    # nor with series pMOS through S
-    set pb [place_device mp${index}b sg13_lv_pmos $side $u_nor_b [expr {$p_top - 2.095}] 4 1]
-    set pa [place_device mp${index}a sg13_lv_pmos $side $u_nor_a [expr {$p_top - 2.095}] 4 1]
-    set nb [place_device mn${index}b sg13_lv_nmos $side $u_nor_b [expr {$n_bottom + 0.595}] 1 1]
-    set na [place_device mn${index}a sg13_lv_nmos $side $u_nor_a [expr {$n_bottom + 0.595}] 1 1]
-    to_rail $side [lrange $pa 1 1]
-    to_vss $side [list [lindex $nb 1] [lindex $na 1]]
+    # nand latch
+    # the clock input sits at the inner gate so that its nMOS is the one next
+    # to X in the series pair, as in the schematic
+    set pa [place_device mp${index}a sg13_lv_pmos $side $u_nand_a [expr {$p_top - 2.095}] 4 1]
+    set pb [place_device mp${index}b sg13_lv_pmos $side $u_nand_b [expr {$p_top - 2.095}] 4 1]
+    set na [place_device mn${index}a sg13_lv_nmos $side $u_nand_a [expr {$n_bottom + 1.095}] 2 1]
+    set nb [place_device mn${index}b sg13_lv_nmos $side $u_nand_b [expr {$n_bottom + 1.095}] 2 1]
+    to_rail $side [list [lindex $pa 1] [lindex $pb 1]]
+    to_vss $side [lrange $nb 1 1]
     lassign [p_bar_span 4] py1 py2
-    lassign [n_bar_span 1] ny1 ny2
-    drain_bar $side [list [lindex $pb 1] [lindex $pa 0]] $py1 $py2 [expr {[lindex $pb 1] - 0.15}] [expr {[lindex $pa 0] + 0.15}]
-    drain_bar $side [lrange $pb 0 0] $py1 $py2 [expr {$u_x - 0.15}] [expr {[lindex $pb 0] + 0.15}]
-    drain_bar $side [list [lindex $nb 0] [lindex $na 0]] $ny1 $ny2 [expr {$u_x - 0.15}] [expr {[lindex $na 0] + 0.15}]
+    lassign [n_bar_span 2] ny1 ny2
+    drain_bar $side [list [lindex $pa 0] [lindex $pb 0]] $py1 $py2 [expr {$u_x - 0.15}] [expr {[lindex $pb 0] + 0.15}]
+    drain_bar $side [lrange $na 0 0] $ny1 $ny2 [expr {$u_x - 0.15}] [expr {[lindex $na 0] + 0.15}]
+    drain_bar $side [list [lindex $na 1] [lindex $nb 0]] $ny1 $ny2 [expr {[lindex $na 1] - 0.15}] [expr {[lindex $nb 0] + 0.15}]
     shape $side metal2 [expr {$u_x - 0.15}] $ny1 [expr {$u_x + 0.15}] $py2
-    gate_riser $side $u_nor_b 1 4
-    gate_riser $side $u_nor_a 1 4
+    gate_riser $side $u_nand_a 2 4
+    gate_riser $side $u_nand_b 2 4
 
     # latch and clock inputs
-    set u_stage1 8.0
+    set u_stage0 6.5
     shape $side via2 [expr {$u_x - 0.1}] [expr {$track_x($side) - 0.1}] [expr {$u_x + 0.1}] [expr {$track_x($side) + 0.1}]
-    metal3_track 1 $track_x($side) [expr {min($side * $u_stage1, -$side * $u_nor_b)}] [expr {max($side * $u_stage1, -$side * $u_nor_b)}]
-    via_stack $side $u_stage1 $track_x($side)
-    via_stack [expr {-$side}] $u_nor_b $track_x($side)
+    metal3_track 1 $track_x($side) [expr {min($side * $u_stage0, -$side * $u_nand_b)}] [expr {max($side * $u_stage0, -$side * $u_nand_b)}]
+    via_stack $side $u_stage0 $track_x($side)
+    via_stack [expr {-$side}] $u_nand_b $track_x($side)
     if {$side < 0} {
-        via_stack $side $u_nor_a $track_ck
-        metal3_track 1 $track_ck [expr {-$u_nor_a}] 0
+        via_stack $side $u_nand_a $track_ckn
+        metal3_track 1 $track_ckn [expr {-$u_nand_a}] 1.04
     } else {
-        via_stack $side $u_nor_a $track_ckn
-        metal3_track 1 $track_ckn 1.04 $u_nor_a
+        via_stack $side $u_nand_a $track_ck
+        metal3_track 1 $track_ck -3.3 $u_nand_a
     }
 
-    # taper, the last riser wide for the plate current
-    set u $u_stage1
-    set stages {{6 1 2 1} {24 3 8 1} {96 12 32 4} {384 48 128 16}}
-    set step 1
+    # buffer and taper, the last riser wide for the plate current
+    set u $u_stage0
+    set stages {{2 1 1 1} {6 1 2 1} {24 3 8 1} {96 12 32 4} {384 48 128 16}}
+    set last [expr {[llength $stages] - 1}]
+    set step 0
     foreach stage $stages {
         lassign $stage wp nfp wn nfn
         set half [expr {$nfp * $pitch / 2.0 + 0.15}]
-        set width [expr {$step == 4 ? 3.0 : 0.3}]
+        set width [expr {$step == $last ? 3.0 : 0.3}]
         set u_out [expr {$u + $half + 0.3 + $width / 2.0}]
         inverter $index$step $side $u $wp $nfp $wn $nfn $u_out $width
-        if {$step < 4} {
-            lassign [lindex $stages $step] next_wp next_nfp
+        if {$step < $last} {
+            lassign [lindex $stages [expr {$step + 1}]] next_wp next_nfp
             set next_half [expr {$next_nfp * $pitch / 2.0 + 0.15}]
             set u_next [expr {$u_out + $width / 2.0 + 0.6 + $next_half}]
             shape $side metal2 [expr {$u_out - 0.15}] [expr {$track_link - 0.2}] [expr {$u_next + 0.15}] [expr {$track_link + 0.2}]

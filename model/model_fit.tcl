@@ -71,9 +71,11 @@ proc read_columns {path} {
 }
 
 # one record per ring period, between rising crossings of half the local rail:
-# start, period, mean rail, mean rail current, mean output current, full swing
+# start, period, mean rail, mean rail current, mean output current, and whether
+# the period is full: OSC, CLK and CLKB each below 10 % and above 90 % of the mean
+# rail, and CLK and CLKB never both above half of it
 proc ring_periods {columns} {
-    foreach name {time vrail vosc qrail qout qv} {
+    foreach name {time vrail vosc vclk vclkb qrail qout qv} {
         if {![dict exists $columns $name]} {
             error "ring run has no column $name"
         }
@@ -81,6 +83,8 @@ proc ring_periods {columns} {
     set time [dict get $columns time]
     set vrail [dict get $columns vrail]
     set vosc [dict get $columns vosc]
+    set vclk [dict get $columns vclk]
+    set vclkb [dict get $columns vclkb]
     set qrail [dict get $columns qrail]
     set qout [dict get $columns qout]
     set qv [dict get $columns qv]
@@ -115,17 +119,29 @@ proc ring_periods {columns} {
             continue
         }
         set mean [expr {($qv1 - $qv0) / $period}]
-        set low [tcl::mathfunc::min {*}[lrange $vosc $i0 $i1]]
-        set high [tcl::mathfunc::max {*}[lrange $vosc $i0 $i1]]
-        set full [expr {$low < 0.1 * $mean && $high > 0.9 * $mean}]
+        set full 1
+        foreach wave [list $vosc $vclk $vclkb] {
+            set span [lrange $wave $i0 $i1]
+            set low [tcl::mathfunc::min {*}$span]
+            set high [tcl::mathfunc::max {*}$span]
+            if {$low >= 0.1 * $mean || $high <= 0.9 * $mean} {
+                set full 0
+            }
+        }
+        foreach a [lrange $vclk $i0 $i1] b [lrange $vclkb $i0 $i1] {
+            if {min($a, $b) > 0.5 * $mean} {
+                set full 0
+                break
+            }
+        }
         lappend periods [list $t0 $period $mean [expr {($qr1 - $qr0) / $period}] \
             [expr {($qo1 - $qo0) / $period}] $full]
     }
     return $periods
 }
 
-# the ring's start: the mean rail of the first full-swing period that is
-# followed by at least count more; empty when the ring never starts
+# the clock's start: the mean rail of the first full period that is followed
+# by at least count more; empty when the clock never starts
 proc start_voltage {periods {count 5}} {
     set run 0
     for {set n 0} {$n < [llength $periods]} {incr n} {

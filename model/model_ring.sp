@@ -28,7 +28,7 @@ rtesten TEST_EN 0 1k
 rtclk TCLK 0 1k
 cosct OSC_T 0 10f
 
-.save v(RAIL) v(OSC) i(vprobe) i(vout)
+.save v(RAIL) v(OSC) v(CLK) v(CLKB) i(vprobe) i(vout)
 .tran 2n 116u 0 5n
 
 * charges and the rail's integral, so that every period's means are exact
@@ -40,9 +40,11 @@ let qout = integ(i(vout))
 let qv = integ(v(rail))
 let vrail = v(rail)
 let vosc = v(osc)
-linearize vrail vosc qrail qout qv
+let vclk = v(clk)
+let vclkb = v(clkb)
+linearize vrail vosc vclk vclkb qrail qout qv
 set wr_singlescale
 set wr_vecnames
-wrdata model_ring.txt vrail vosc qrail qout qv
+wrdata model_ring.txt vrail vosc vclk vclkb qrail qout qv
 .endc
 .end

@@ -15,16 +15,22 @@ check short_row_fails [catch {read_columns [file join $here cases model_columns_
 check missing_file_fails [catch {read_columns [file join $here cases no_such_run.txt]}] "a missing run was read"
 
 # a ring of 1 us period on a 0.5 V rail, 10 uA into the rail and 1 uA out,
-# sampled every 10 ns with a swing of 2 to 98 % of the rail
-proc ring_run {period rail irail iout {swing 0.96}} {
-    set data [dict create time {} vrail {} vosc {} qrail {} qout {} qv {}]
+# sampled every 10 ns with a swing of 2 to 98 % of the rail; CLK high from 5 to
+# 45 % of the period and CLKB from 55 to 95 %, or CLKB dead, or CLKB high from 40 %
+proc ring_run {period rail irail iout {swing 0.96} {phases apart}} {
+    set data [dict create time {} vrail {} vosc {} vclk {} vclkb {} qrail {} qout {} qv {}]
+    set clkb_from [expr {$phases eq "overlap" ? 0.40 : 0.55}]
     for {set n 0} {$n <= 2000} {incr n} {
         set t [expr {$n * 10e-9}]
         set phase [expr {fmod($t / $period, 1.0)}]
         set vosc [expr {$rail * (0.5 + 0.5 * $swing * sin(2 * 3.14159265358979 * ($phase - 0.1)))}]
+        set vclk [expr {$phase >= 0.05 && $phase < 0.45 ? $rail : 0.0}]
+        set vclkb [expr {$phases ne "dead" && $phase >= $clkb_from && $phase < 0.95 ? $rail : 0.0}]
         dict lappend data time $t
         dict lappend data vrail $rail
         dict lappend data vosc $vosc
+        dict lappend data vclk $vclk
+        dict lappend data vclkb $vclkb
         dict lappend data qrail [expr {$irail * $t}]
         dict lappend data qout [expr {$iout * $t}]
         dict lappend data qv [expr {$rail * $t}]
@@ -42,7 +48,10 @@ set slow [ring_periods [ring_run 2e-6 0.5 10e-6 1e-6]]
 check ring_slower_period [near [lindex $slow 2 1] 2e-6 0.01] "period [lindex $slow 2 1]"
 set small [ring_periods [ring_run 1e-6 0.5 10e-6 1e-6 0.7]]
 check small_swing_not_full [expr {[lindex $small 2 5] == 0}] "full [lindex $small 2 5]"
+check dead_phase_not_full [expr {[lindex [ring_periods [ring_run 1e-6 0.5 10e-6 1e-6 0.96 dead]] 2 5] == 0}] "a period without CLKB was full"
+check overlap_not_full [expr {[lindex [ring_periods [ring_run 1e-6 0.5 10e-6 1e-6 0.96 overlap]] 2 5] == 0}] "a period with CLK and CLKB high together was full"
 check missing_column_fails [catch {ring_periods [dict remove [ring_run 1e-6 0.5 1e-6 1e-6] qv]}] "a run without qv was read"
+check missing_phase_fails [catch {ring_periods [dict remove [ring_run 1e-6 0.5 1e-6 1e-6] vclkb]}] "a run without CLKB was read"
 
 # start: first full-swing period followed by five more
 set records {}

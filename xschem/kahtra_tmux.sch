@@ -349,15 +349,16 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 290 0 0 {name=MN2 l=0.5u w=1u ng=1 m=1 model=sg
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 T {rail-domain enable} 30 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 120 0 0 {name=MP3A l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 120 0 0 {name=MP3A l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-T {oscillator path, mid
-length for a 0.25 V rail} 270 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 120 0 0 {name=MP3B l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+T {oscillator path, mid length
+for a 0.25 V rail; pmos twice
+the nmos pair for ck's duty} 270 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 120 0 0 {name=MP3B l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-T {nand pull-up} 490 160 0 0 0.2 0.2 {}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+T {nand pull-up, as mp3a} 490 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 290 0 0 {name=MN3A l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -383,14 +384,14 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 700 420 0 0 {name=MN4B l=0.5u w=1u ng=1 m=1 model
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 T {series nmos} 730 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 120 0 0 {name=MP5A l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 120 0 0 {name=MP5A l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 T {mux output, drives
 the clock gate} 1170 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 120 0 0 {name=MP5B l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 120 0 0 {name=MP5B l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 T {nand pull-up} 1390 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 290 0 0 {name=MN5A l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -453,11 +454,11 @@ C {lab_pin.sym} -740 980 0 0 {name=l11 lab=OSC}
 C {lab_wire.sym} -400 980 0 0 {name=l12 sig_type=std_logic lab=OSCB}
 C {lab_wire.sym} -120 1000 0 0 {name=l13 sig_type=std_logic lab=LSP}
 C {lab_wire.sym} 240 1000 0 0 {name=l14 sig_type=std_logic lab=LSN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 120 0 0 {name=MP10 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 120 0 0 {name=MP10 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-T {half size: loads only
-the latch clock gates} 1710 160 0 0 0.2 0.2 {}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {four times its nmos, for
+ck's duty at a low rail} 1710 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 290 0 0 {name=MN10 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -511,14 +512,14 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 T {keeper, half size;
 clock at the rail} 3000 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3280 120 0 0 {name=MP15A l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 3280 120 0 0 {name=MP15A l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-T {nand pull-up, drives
-one inverter} 3310 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 120 0 0 {name=MP15B l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {nand pull-up, twice its
+nmos for ck's duty} 3310 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 120 0 0 {name=MP15B l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 T {nand pull-up, drives
 one inverter} 3530 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3280 290 0 0 {name=MN15A l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -529,11 +530,15 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 3280 420 0 0 {name=MN15B l=0.5u w=1u ng=1 m=1 mod
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 T {series nmos} 3310 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3760 120 0 0 {name=MP16 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 3760 120 0 0 {name=MP16 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-T {as the mux nands: drives
-the clock generator input} 3790 160 0 0 0.2 0.2 {}
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+T {ck pull-up 8u: at a 0.27 V rail
+at slow_cold this kit's pmos is
+some 30 times weaker than its
+nmos, and a 2u pull-up left
+ck high for only 42 % of
+the period} 3790 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3760 290 0 0 {name=MN16 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}

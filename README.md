@@ -112,7 +112,7 @@ its curves drawn by `make curves` and `make sweep` and the absolute maximum rati
 | `kahtra_rosc` | RAIL OSC VSS | Five-stage current-starved ring, starving current set by an rhigh resistor from RAIL; stage 5 unstarved for a 50 % duty |
 | `kahtra_lockout` | RAIL VOUT RUN VSS | Reverse-pumping lockout: RUN falls when the rail drops below V_OUT/N_OFF, with N_OFF at most 4.3, and rises at least 30 mV higher; V_OUT/4 from four pMOS diodes with their own wells and a 1:3 MIM divider, compared with the rail by a two-stage comparator on the rail |
 | `kahtra_tmux` | RAIL OSC RUN TEST_EN TCLK VDD_T CK OSC_T VSS | Clock mux on the rail (TEST_EN high selects TCLK), CK held low while RUN is low through a latch that is transparent while the selected clock is low, and level shifter from OSC to OSC_T |
-| `kahtra_clkgen` | RAIL CK CLK CLKB VSS | Non-overlapping two-phase clock (NOR latch, each NOR fed by the other) and tapered plate drivers, drawn in Magic |
+| `kahtra_clkgen` | RAIL CK CLK CLKB VSS | Non-overlapping two-phase clock (NAND latch with parallel pMOS pull-ups, each NAND fed by the other, so that it switches from the ring's start) and tapered plate drivers, drawn in Magic |
 | `kahtra_cp_stage` | IN OUT CLK CLKB VSS | Cross-coupled CMOS pump stage (nMOS 3.5 um, pMOS 8 um, L = 0.5 um) with two 4 pF MIM flying capacitors, pMOS well on OUT, drawn in Magic |
 | `kahtra_core` | AC1 AC2 VOUT VSS VDD_T TEST_EN TCLK OSC_T | The six blocks wired, four stages in a chain (`spice/kahtra_core.spice`) |
 | `kahtra_counter` | clk rst_n win count[15:0] | Self-test counter of oscillator cycles in a tester window (`rtl/kahtra_counter.sv`) |
@@ -127,7 +127,7 @@ the counter's testbenches are beside its RTL under `rtl/`.
 | Layout | Size |
 |---|---|
 | ![kahtra_cp_stage](doc/kahtra_cp_stage.png) | `kahtra_cp_stage`, 8411 um² |
-| ![kahtra_clkgen](doc/kahtra_clkgen.png) | `kahtra_clkgen`, 4444 um² |
+| ![kahtra_clkgen](doc/kahtra_clkgen.png) | `kahtra_clkgen`, 4497 um² |
 
 The pictures are drawn from the built GDS by `make plots` (`doc/render_layout.py`).
 
