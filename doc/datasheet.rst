@@ -19,7 +19,9 @@ schematics (written "extracted" below, as the whole-circuit runs use both), a sc
 alone, or the real-number model. Runs are the CI run of ``.ci/run`` on a fresh clone
 (``signoff run`` on the three configurations in ``signoff/``), ``make curves``
 (``doc/plots.tcl``), ``make sweep`` and ``make overrange``, all of 2026-12-23, and the
-lockout cell's own runs recorded in the design notes.
+lockout cell's own runs recorded in the design notes. "CI run" is the CI run of the
+clock-chain work, the latest, where no other run is named; ``make curves``, ``make
+sweep`` and ``make overrange`` were not rerun for it.
 
 Block diagram
 -------------
@@ -183,7 +185,7 @@ unless stated.
      - CI
    * - Output current into 1.0 V
      - slow_cold / fast_hot
-     - 0.551 / 4.08 uA (at least 0.2)
+     - 0.558 / 4.08 uA (at least 0.2)
      - extracted
      - CI
    * - Output current into 1.5 V
@@ -193,7 +195,7 @@ unless stated.
      - CI
    * - Power from the harvester
      - tt
-     - 6.05 uW (at most 10)
+     - 6.07 uW (at most 10)
      - extracted
      - CI
    * - Efficiency, output over input power
@@ -203,7 +205,7 @@ unless stated.
      - CI
    * - Charge returned from V_OUT, share of the charge delivered
      - tt
-     - 4.06 %
+     - 2.67 %
      - extracted
      - CI
    * - Rail peak at 0.55 V amplitude, 10 mismatch samples
@@ -223,17 +225,17 @@ unless stated.
      - CI
    * - Reverse leakage from 1.0 V, harvester at rest
      - fast_hot
-     - 7.77 nA (at most 20); 8.35 nA worst of 10 mismatch samples
+     - 7.77 nA (at most 20); 8.18 nA worst of 10 mismatch samples
      - extracted
      - CI
    * - Reverse current in weak motion into 1.0 V, most negative level
      - tt / slow_cold / fast_hot
-     - -4.85 / -12.32 / -2.46 nA (at least -20)
+     - -4.90 / -0.52 / -2.45 nA (at least -20)
      - extracted
      - CI
    * - Reverse current in weak motion into 1.5 V, most negative level
      - tt / slow_cold / fast_hot
-     - -4.19 / -3.16 / -3.42 nA (at least -20)
+     - -4.19 / -3.18 / -3.40 nA (at least -20)
      - extracted
      - CI
    * - Cold start, empty 100 pF to 1.0 V
@@ -248,7 +250,7 @@ unless stated.
      - CI (``model`` bench)
    * - CLK's duty at half the rail
      - tt / slow_cold / fast_hot
-     - 49.1 / 48.8 / 48.2 % (45 to 55)
+     - 49.3 / 49.2 / 48.4 % (45 to 55)
      - extracted driver and stages
      - CI
    * - Non-overlap gap of CLK and CLKB at half the rail
@@ -263,12 +265,12 @@ unless stated.
      - CI
    * - Model output at 100 Hz into 1.0 V
      - tt / slow_cold / fast_hot
-     - 1.56 / 0.557 / 4.16 uA (at least 0.2)
+     - 1.56 / 0.560 / 4.16 uA (at least 0.2)
      - model
      - CI
    * - Model against transistors, 20 kHz half-cycle
      - tt / slow_cold / fast_hot
-     - 1.71 / 3.27 / 1.71 % (at most 15)
+     - 1.71 / 3.57 / 1.79 % (at most 15)
      - model and extracted
      - CI
 
@@ -356,23 +358,23 @@ the non-overlap gap of the clock driver's own row (CI run):
      - 0.570 V
      - 547 ns (1.83 MHz)
      - 50.1 %
-     - 268 ns (49.1 %)
-     - 273 ns (49.8 %)
-     - 2.60 ns
+     - 270 ns (49.3 %)
+     - 273 ns (50.0 %)
+     - 2.1 ns
    * - slow_cold
      - 0.532 V
      - 950 ns (1.05 MHz)
-     - 50.3 %
-     - 464 ns (48.8 %)
-     - 473 ns (49.7 %)
-     - 6.50 ns
+     - 50.2 %
+     - 467 ns (49.2 %)
+     - 474 ns (50.0 %)
+     - 3.4 ns
    * - fast_hot
      - 0.640 V
      - 315 ns (3.17 MHz)
      - 50.9 %
-     - 152 ns (48.2 %)
+     - 153 ns (48.4 %)
      - 160 ns (50.8 %)
-     - 1.32 ns
+     - 1.4 ns
 
 Stages 1 to 4 of the ring are starved on their nMOS side and stage 5 is not, so each
 half period holds two slow edges and three fast ones at every corner and the duty stays
@@ -382,12 +384,41 @@ a pump limited by its flying capacitors alone would give 4. Such a switch-limite
 moves charge in proportion to the time that each phase conducts, so the duty is held
 to 45 to 55 % at every corner by an own row.
 
+The clock driver's non-overlap latch is a pair of NAND gates with parallel pMOS
+pull-ups, because below about 0.4 V this kit's pMOS carries 30 to 75 times less than
+its nMOS at the same gate voltage. With the mux's pMOS on the clock path doubled and an
+8 um CK pull-up, CK's duty holds 50.4 to 51.0 % between rails of 0.26 and 0.29 V at
+slow_cold, 52.1 % at 0.22 V at tt and 54.2 % at 0.20 V at fast_hot (sandbox runs of the
+ring, mux, clock driver and four stages, design notes). ``osc_start`` starts the ring
+and the clock driver from rest on a DC rail and prints the lowest source level, on a
+10 mV grid, at which CLK and CLKB both swing below 10 % and above 90 % of the rail for
+three periods without overlap (CI run, extracted clock driver and stages):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ring at full swing
+     - CLK and CLKB at full swing
+   * - tt
+     - 0.17 V
+     - 0.17 V
+   * - slow_cold
+     - 0.26 V, and 0.26 V in all 20 samples
+     - 0.26 V (a 0.260 V rail), and 0.26 to 0.28 V over the 20 samples
+   * - fast_hot
+     - 0.16 V
+     - 0.16 V
+
+Before this work the clock driver gave no CLKB below a rail of about 0.32 V at
+slow_cold (design review, finding 36).
+
 Reverse leakage and the n-well diode
 ------------------------------------
 
 With the harvester at rest and V_OUT at 1.0 V, each stage is a latch that holds two off
 switches across its share of V_OUT. The pump and the lockout's divider together leak
-7.77 nA at fast_hot (extracted, CI run), and 8.35 nA worst over 10 mismatch samples; the
+7.77 nA at fast_hot (extracted, CI run), and 8.18 nA worst over 10 mismatch samples; the
 divider's share is 0.25 nA (the lockout cell alone, design notes). The n-well to substrate diode of the
 stages' wells is in neither the transistor model nor the extraction. Each stage's well
 is 10.4 x 7.8 um (81 um², 36.4 um of edge, from the drawn GDS). With all four wells
@@ -413,31 +444,99 @@ chain of the leakage figure.
 .. list-table::
    :header-rows: 1
 
-   * - Parameter
-     - Value
-     - Source
-   * - Fall point N_OFF (V_OUT over the rail), V_OUT 1.0 V
-     - 3.75 / 4.03 / 3.87 at tt / slow_cold / fast_hot (at most 4.3, so that the fall point lies
-       above the pump's break-even of a 4.73 gain at fast_hot)
-     - schematic lockout, CI (``model`` bench)
-   * - Rise point, above the fall point
-     - 39 to 114 mV over the corners and V_OUT of 1.0 and 1.5 V (at least 30, because
-       stopping the clock lifts the rail by 18 to 19 mV)
-     - schematic lockout, cell alone (design notes)
-   * - Current from VOUT
-     - 0.25 nA at fast_hot and 1.0 V, 1.65 nA at fast_hot and 1.5 V (at most 2)
-     - schematic lockout, cell alone (design notes)
-   * - Power from the rail at a 0.57 V rail, V_OUT 1.0 V
-     - 18 nW at tt (at most 50)
-     - schematic lockout, cell alone (design notes)
-   * - Delay of RUN, rail step from 0.36 to 0.20 V and back, V_OUT 1.0 V
-     - falls after 3.4 us at tt and 0.86 us at fast_hot, rises after 0.70 and 0.65 us
-     - schematic lockout, cell alone (design notes)
+   * - Parameter (target)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Static fall point N_OFF (V_OUT over the rail), 1.0 / 1.5 V (4.0 to 4.3)
+     - 3.69 / 3.81
+     - 4.02 / 3.75
+     - 3.83 / 3.93
+   * - Static rise point, 1.0 / 1.5 V
+     - 0.303 / 0.470 V
+     - 0.251 / 0.452 V
+     - 0.329 / 0.486 V
+   * - Static hysteresis, 1.0 / 1.5 V (30 to 45 mV)
+     - 32 / 76 mV
+     - 2 / 52 mV
+     - 68 / 104 mV
+   * - N_OFF 200 us after a 100 us V_OUT ramp, 1.0 / 1.5 V (4.0 to 4.3)
+     - 3.91 / 3.85
+     - 3.85 / 4.02
+     - 3.86 / 3.96
+   * - Tap's error after that ramp (at most 2 %)
+     - 6.0 %
+     - 9.1 %
+     - 0.58 %
+   * - Lag at a 100 Hz tone's slope against a tenth of it
+     - 1.1 mV
+     - 4.1 mV
+     - -2.2 mV
+   * - RUN after a rail step 0.36 to 0.20 V and back, the slower (at most 1 us)
+     - 1.57 us
+     - 14.7 us
+     - 1.88 us
+   * - RUN's rise after a rail step from 0 to 0.40 V (at most 1 us at slow_cold)
+     - 0.66 us
+     - 3.67 us
+     - 0.39 us
+   * - RUN's shortfall below a rail ramped from 0, V_OUT at 0 (at most 10 %)
+     - 1.0 %
+     - 36 %
+     - 3.4 %
+   * - RUN on a rail collapsing through 0.18 to 0.05 V (at most 20 mV)
+     - 182 mV
+     - 181 mV
+     - 2.4 mV
+   * - Current from VOUT at 1.5 V (at most 2 nA at fast_hot)
+     - 0.33 nA
+     - 0.033 nA
+     - 1.64 nA
+   * - Power from a 0.57 V rail into 1.5 V (at most 0.05 uW at tt)
+     - 0.103 uW
+     - 0.055 uW
+     - 0.160 uW
 
-With an empty storage capacitor the tap is near 0 V, a pull-up on the tap holds RUN high
-from the ring's start, and cold start runs as before the lockout. The fall delay misses
-the plan's 1 us at tt; a weak-motion level or a 100 Hz tone moves the rail far more
-slowly.
+The figures are those of ``lockout_dc`` (an ideal rail swept in 2 mV steps) and
+``lockout`` (a rail behind 500 ohm with the bridge's reservoir, ramped at a 100 Hz
+tone's slope of 0.35 mV/us or stepped), the schematic lockout alone with the mux as
+RUN's load (CI run). The lockout is the landed one, whose comparator is biased from
+its tap: its speed, hysteresis and rail draw follow V_OUT and the corner, and most of
+its own rows are open in ``signoff/pending`` (design notes, "Lockout: a fixed bias not
+reached"). Over 10 mismatch samples the static fall point at fast_hot lies at N_OFF
+3.75 to 3.95; at slow_cold 9 of 10 samples give no figure, because the upward DC sweep
+at V_OUT 1.0 V stops converging (gmin and source stepping fail) and finds no rise, so
+the run is voided, although their falls (N_OFF 4.05 in the first sample) were found. With an empty storage capacitor the tap is near 0 V and a pull-up on the tap
+holds RUN high from the ring's start.
+
+The output current over a half-cycle, before this work (CI run of 2026-12-23 into
+1.0 V and at tt into 1.5 V, ``signoff sim`` of that tree at the other corners into
+1.5 V) and after it (CI run of this work, and ``signoff sim`` into 1.5 V at slow_cold
+and fast_hot), extracted clock driver and stages:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Into 1.0 V, before
+     - Into 1.0 V, after
+     - Into 1.5 V, before
+     - Into 1.5 V, after
+   * - tt
+     - 1.537 uA
+     - 1.539 uA
+     - 1.16 uA
+     - 1.158 uA
+   * - slow_cold
+     - 0.551 uA
+     - 0.558 uA
+     - 0.379 uA
+     - 0.380 uA
+   * - fast_hot
+     - 4.083 uA
+     - 4.082 uA
+     - 3.286 uA
+     - 3.287 uA
 
 The ``weak`` bench steps a steady harvester level, in one transient, from a pumping
 level down through the reversal band to below the ring's start and back up (levels of
@@ -456,28 +555,29 @@ corner:
      - Into 1.5 V
      - Largest count of RUN toggles at a level
    * - tt
-     - -4.85 nA at the 0.14 V level
-     - -4.19 nA at the 0.14 V level, still settling after 60 us
-     - 3 (the first level's start) and 1
+     - -4.90 nA at the 0.14 V level
+     - -4.19 nA at the 0.14 V level
+     - 1 and 1
    * - slow_cold
-     - -12.32 nA at the 0.30 V level, CK running with CLK and CLKB dead
-     - -3.16 nA at the 0.14 V level
-     - 3 and 3, both in the first level's start
+     - -0.52 nA at the 0.14 V level
+     - -3.18 nA at the 0.14 V level
+     - 1 and 1
    * - fast_hot
-     - -2.46 nA at the 0.14 V level
-     - -3.42 nA at the 0.14 V level
+     - -2.45 nA at the 0.14 V level
+     - -3.40 nA at the 0.14 V level
      - 1 and 1
 
 All hold the limit of -20 nA, the specification's leakage at rest (``weak`` and
-``weak_1v5``, extracted, CI run). A stopped chain leaks about 2 to 3.5 nA, and the most
-negative levels are the one below the ring's start, where the unloaded rail still falls,
-and at slow_cold into 1.0 V the 0.30 V level, where the lockout lets the clock run but
-the clock driver gives CLK and CLKB no full periods below a rail of about 0.33 V. That
-figure is not a settled one (7.1 nA of drift over the level's three CK periods), and the
-clock driver at a low rail is open (``signoff/pending``).
+``weak_1v5``, extracted, CI run of this work). Toggles are counted from the second
+level on, since the first starts from rest. Every draining level has settled to within
+0.1 nA (``weak_drift``), and no level runs CK with CLK or CLKB dead (``weak_dead_clock``).
+A stopped chain leaks about 0.2 to 5 nA, and the most negative level is the one below
+the ring's start, where the unloaded rail still falls. Before this work the slow_cold
+figure into 1.0 V was -12.32 nA at the 0.30 V level, where the clock driver gave no full
+CLK and CLKB periods; that level now pumps (+0.24 nA).
 
 With RUN tied high (the fault ``run_tied_high``), the same bench at fast_hot reads
--77.5 nA into 1.0 V.
+-58.5 nA into 1.0 V (CI run of this work).
 
 Cold start
 ----------
@@ -568,10 +668,11 @@ A ring that never starts gives I_OUT = 0.
      - 3.12 MHz at 0.619 V
      - 19.0 uA
 
-The figures are those of the model runs in the CI run; the full tables are in each run's
-``fit.txt``. k rises as the rail falls, because the switches' drive falls with the rail.
-Against the transistors over the 20 kHz half-cycle the model reads 1.71 / 3.27 / 1.71 % apart at
-tt, slow_cold and fast_hot (CI run).
+The figures are those of the model runs in the CI run of 2026-12-23, before the clock
+driver's start and V_START from CLK and CLKB of this work; the full tables are in each
+run's ``fit.txt``. k rises as the rail falls, because the switches' drive falls with the rail.
+Against the transistors over the 20 kHz half-cycle the model reads 1.71 / 3.57 / 1.79 % apart at
+tt, slow_cold and fast_hot (CI run of this work).
 
 .. figure:: curve_frequency.png
 

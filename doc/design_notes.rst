@@ -1440,6 +1440,10 @@ and RUN on a collapsing rail. Failures met while writing them:
   -18 mV); ``lockout_dc`` sets abstol to 1 fA.
 - The landed cell stands with RUN high at DC on rails of about 0.17 to 0.20 V at
   slow_cold before RUN falls, so the rise point is the last rise of the upward sweep.
+- Not mended: in 9 of the 10 mismatch samples at slow_cold the upward sweep at V_OUT
+  1.0 V stops converging (gmin and source stepping fail at each point) and finds no
+  rise, so ``signoff`` voids the run, although the fall was found (N_OFF 4.05 in the
+  first sample). The sample rows stay open with the lockout's.
 - Into 1.5 V the landed cell's RUN rises more than 150 mV above the tap, so the
   ramps start 250 mV above it.
 
@@ -1467,3 +1471,65 @@ first period in which OSC, CLK and CLKB all swing below 10 % and above 90 % of t
 period's mean rail and CLK and CLKB never stand together above half of it, followed by
 five more, from the same ramped run. ``tests/test_model_fit.tcl`` covers a dead CLKB,
 overlapping phases and a missing CLKB column.
+
+Run times of the clock-chain work
+---------------------------------
+
+The CI run ``.ci/run`` of this work's tree on a fresh clone with an empty HOME (8
+cores, nothing else running) exited 0 in 42 min 43 s wall and 260 CPU-minutes, with the
+drawn blocks' configurations in SIGNOFF PASS and ``signoff/kahtra.toml`` in SIGNOFF
+OPEN, every failed row in ``signoff/pending``, and all six faults caught. Its spec
+check took 1962 s wall, against 924 s in the CI run of 2026-12-23. Minutes of
+CPU per bench, read from the run folders:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before (CI run of 2026-12-23)
+     - This work's CI run
+     - Budget
+   * - ``osc_start``
+     - 24.0
+     - 54.5
+     - 30
+   * - ``weak``
+     - 21.0
+     - 43.8
+     - 25
+   * - ``halfcycle``
+     - 17.4
+     - 34.6
+     - 22
+   * - ``cosim``
+     - 16.5
+     - 32.6
+     - 18
+   * - ``model``
+     - 19.8
+     - 39.7
+     - 18
+   * - ``coldstart``
+     - 8.8
+     - 16.0
+     - 10
+   * - ``lockout`` and ``lockout_dc``
+     - (new)
+     - 6.3
+     - 5
+   * - ``clock_duty``, ``leak``
+     - about 4
+     - 4.8
+     - 8
+
+Every bench roughly doubled, including those whose decks did not change. The same
+``halfcycle`` deck at tt took 192 s on the tree before this work and 198 s on this
+one, two runs at a time on this machine, against 105 s in the CI run of 2026-12-23, so
+the machine ran this work about 1.8 times slower than that run, and the design's own
+change costs about 3 %. ``osc_start`` also runs a little longer per level, because a
+level now stops once the ring and both phases have passed, and ``weak`` holds the
+drifting level at slow_cold for eight CK periods. No cut was made here; the overrun is
+the pending row run_budget. A first CI run of the same design, on the commit before,
+ended in SIGNOFF FAIL after 41 min 16 s, because run_margin's misses over the samples
+(6 of 20 below 10 mV) had not been listed in ``signoff/pending``; the list was mended
+and CI was run again.

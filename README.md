@@ -26,37 +26,39 @@ voltage, where the reversible pump would carry the stored charge back into the r
 
 ## Results
 
-Every figure below was made by the CI run `.ci/run` of this tree on a fresh clone on
-2026-12-23, which runs `signoff run` on the three configurations in `signoff/`. In the
-whole-circuit runs (`signoff/kahtra.toml`) `kahtra_cp_stage` and `kahtra_clkgen` are
-simulated from their extracted layouts (capacitance only), and `kahtra_fbr`,
-`kahtra_rosc`, `kahtra_lockout` and `kahtra_tmux` from their schematics, as the run's
-notes say. The two drawn blocks' own rows are on their extracted netlists alone. The
-model rows come from the real-number model (`model/kahtra_model.sv`), fitted at each
-corner by the `model` bench from runs of the same netlists. All three configurations
-end in SIGNOFF PASS. The run took 21 min 1 s wall and 125 CPU-minutes on 8 cores, with
-nothing else on the machine, within the 30 minutes that CI aims at; its longest single
-simulation, `model` at fast_hot, took 9.9 minutes (design notes, "Run times after the
-cuts"). Against the landed tree's run, `halfcycle` now starts at the
-peak of the half-cycle before the one it measures, and `osc_start`, `cosim` and `weak`
-hold each run only as long as the corner needs, which moved the figures by the amounts
-that the design notes give ("Run time: the cuts", "Weak: whole clock periods and
-settled stops").
+Every figure below was made by the CI run `.ci/run` of this tree on a fresh clone with
+an empty HOME on 2026-12-23, which runs `signoff run` on the three configurations in
+`signoff/`. In the whole-circuit runs (`signoff/kahtra.toml`) `kahtra_cp_stage` and
+`kahtra_clkgen` are simulated from their extracted layouts (capacitance only), and
+`kahtra_fbr`, `kahtra_rosc`, `kahtra_lockout` and `kahtra_tmux` from their schematics,
+as the run's notes say. The two drawn blocks' own rows are on their extracted netlists
+alone. The model rows come from the real-number model (`model/kahtra_model.sv`),
+fitted at each corner by the `model` bench from runs of the same netlists. The drawn
+blocks' configurations end in SIGNOFF PASS; `signoff/kahtra.toml` ends in SIGNOFF OPEN,
+with every row of the specification met and the lockout's own rows and the margin of
+its rise above the clock driver's start open in `signoff/pending`. The run took
+42 min 43 s wall and 260 CPU-minutes on 8 cores, over the 30 minutes and 200
+CPU-minutes that CI aims at, on a machine that ran the unchanged benches about 1.8
+times slower than the CI run before this work (design notes, "Run times of the
+clock-chain work"). Against that earlier run the clock driver now switches from the
+ring's start (a NAND latch and a stronger CK pull-up in the mux), `osc_start` judges
+CLK and CLKB beside the ring, and `weak` judges its last three CK periods and holds a
+drifting level longer.
 
 | Row | Limit | Corner | Figure | Bench | Status |
 |---|---|---|---|---|---|
 | iout_typ | at least 1.0 uA | tt | 1.54 uA | halfcycle | met |
-| iout | at least 0.2 uA | every corner | 0.551 uA at slow_cold (1.54 tt, 4.08 fast_hot) | halfcycle | met |
+| iout | at least 0.2 uA | every corner | 0.558 uA at slow_cold (1.54 tt, 4.08 fast_hot) | halfcycle | met |
 | rail_peak | at least 0.40 V | slow_cold, 10 samples | 0.543 V worst (0.543 to 0.545) | halfcycle | met (schematic rectifier) |
 | osc_start | at most 0.30 V | slow_cold, 20 samples | 0.26 V in every sample | osc_start | met (schematic ring) |
 | osc_startup | at most 0.30 V | every corner | 0.26 V at slow_cold (0.16 tt, 0.15 fast_hot) | osc_start | met |
-| pin | at most 10 uW | tt | 6.05 uW | halfcycle | met |
+| pin | at most 10 uW | tt | 6.07 uW | halfcycle | met |
 | leak | at most 20 nA | fast_hot | 7.77 nA | leak | met |
 | cosim_count | at most 1 count | every corner | 0 at every corner | cosim | met |
 | efficiency (stretch) | at least 15 % | tt | 25.4 % | halfcycle | met |
 | iout_1v5 (stretch) | at least 1.0 uA | tt | 1.16 uA | halfcycle | met |
-| model_iout | at least 0.2 uA | every corner | 0.557 uA at slow_cold (1.56 tt, 4.16 fast_hot) | model | met (model) |
-| model_agree | at most 15 % | tt | 1.71 % (model 1.563 uA, transistors 1.537 uA) | model | met |
+| model_iout | at least 0.2 uA | every corner | 0.560 uA at slow_cold (1.56 tt, 4.16 fast_hot) | model | met (model) |
+| model_agree | at most 15 % | tt | 1.71 % | model | met |
 | logic_bench | no failed check | RTL | 0 of 1127 checks | logic | met |
 | logic_reset | no unknown bit | RTL | 0 | logic | met |
 | flow_violations | none | slow and fast Liberty | 0 | flow | met |
@@ -67,22 +69,38 @@ Own rows, beside the specification's:
 
 | Row | Limit | Corner | Figure | Bench | Status |
 |---|---|---|---|---|---|
-| leak_samples | at most 20 nA | fast_hot, 10 samples | 8.35 nA worst (7.64 to 8.35) | leak | met |
+| leak_samples | at most 20 nA | fast_hot, 10 samples | 8.18 nA worst (7.71 to 8.18) | leak | met |
 | leak_balanced | no stage | fast_hot | 0 stages balanced | leak | met |
 | leak_settled | at most 1 % | fast_hot | 0.0002 % over the last 1 ms | leak | met |
-| reverse_share | at most 5 % | tt | 4.06 % | halfcycle | met |
+| reverse_share | at most 5 % | tt | 2.67 % | halfcycle | met |
 | cosim_rail | 0.47 to 0.53 V | every corner | 0.487 to 0.513 V (0.505 tt, 0.513 slow_cold, 0.487 fast_hot) | cosim | met |
 | cosim_count_slow | at most 1 count | slow_cold | 0 | cosim | met |
-| model_iout_slow | at least 0.2 uA | slow_cold | 0.557 uA | model | met (model) |
-| model_agree_slow | at most 15 % | slow_cold | 3.27 % (model 0.569 uA, transistors 0.551 uA) | model | met |
-| model_agree_fast | at most 15 % | fast_hot | 1.71 % (model 4.152 uA, transistors 4.083 uA) | model | met |
-| clock_duty | 45 to 55 % | every corner | 48.2 % at fast_hot (49.1 tt, 48.8 slow_cold) | clock_duty | met |
-| weak | at least -20 nA | every corner, V_OUT 1.0 V | -12.32 nA at slow_cold (-4.85 tt, -2.46 fast_hot) | weak | met |
-| weak_1v5 | at least -20 nA | every corner, V_OUT 1.5 V | -4.19 nA at tt (-3.16 slow_cold, -3.42 fast_hot) | weak | met |
-| weak_fast | at least -20 nA | fast_hot | -2.46 nA | weak | met |
-| coldstart | at most 300 us | every corner | 162 us at slow_cold (61.8 tt, 18.7 fast_hot) | coldstart | met |
+| model_iout_slow | at least 0.2 uA | slow_cold | 0.560 uA | model | met (model) |
+| model_agree_slow | at most 15 % | slow_cold | 3.57 % | model | met |
+| model_agree_fast | at most 15 % | fast_hot | 1.79 % | model | met |
+| clock_duty | 45 to 55 % | every corner | 48.4 % at fast_hot (48.4 to 49.3) | clock_duty | met |
+| weak | at least -20 nA | every corner, V_OUT 1.0 V | -4.90 nA at tt (-0.52 slow_cold, -2.45 fast_hot) | weak | met |
+| weak_1v5 | at least -20 nA | every corner, V_OUT 1.5 V | -4.19 nA at tt (-3.18 slow_cold, -3.40 fast_hot) | weak | met |
+| weak_fast | at least -20 nA | fast_hot | -2.45 nA | weak | met |
+| weak_drift, weak_drift_1v5 | at most 1 nA | every corner, V_OUT 1.0 and 1.5 V | 0.093 nA worst (tt, 1.5 V) | weak | met |
+| weak_toggles, weak_toggles_1v5 | at most 1 toggle a level | every corner, V_OUT 1.0 and 1.5 V | 1 | weak | met |
+| weak_dead_clock, weak_dead_clock_1v5 | no level | every corner, V_OUT 1.0 and 1.5 V | 0 | weak | met |
+| chain_start | at most 0.30 V | slow_cold, 20 samples | 0.28 V worst (0.26 nominal and in 13 samples) | osc_start | met |
+| run_margin | at least 10 mV | slow_cold, 20 samples | -5.7 mV worst (26.0 nominal, 6 samples below 10) | osc_start | open (`signoff/pending`) |
+| lockout_noff_low, _high | N_OFF 4.0 to 4.3 | every corner, 1.0 and 1.5 V | 3.69 to 4.02 | lockout_dc | low open |
+| lockout_noff_low_samples, _high_samples | N_OFF 4.0 to 4.3 | slow_cold and fast_hot, 10 samples | 3.75 to 3.95 at fast_hot; 9 slow_cold runs voided | lockout_dc | open |
+| lockout_noff_ramp_low, _high | N_OFF 4.0 to 4.3 | every corner, after a V_OUT ramp | 3.85 to 4.02 | lockout | low open |
+| lockout_hyst_low, _high | 30 to 45 mV | every corner, 1.0 and 1.5 V | 2 to 104 mV | lockout_dc | open |
+| lockout_tap | at most 2 % | every corner | 9.1 % at slow_cold (6.0 tt, 0.58 fast_hot) | lockout | open |
+| lockout_response | at most 1 us | every corner | 14.7 us at slow_cold (1.57 tt, 1.88 fast_hot) | lockout | open |
+| lockout_startup | at most 1 us | slow_cold | 3.67 us | lockout | open |
+| lockout_coldstart | at most 10 % | every corner | 36 % at slow_cold (1.0 tt, 3.4 fast_hot) | lockout | open |
+| lockout_collapse | at most 20 mV | every corner | 182 mV at tt (181 slow_cold, 2.4 fast_hot) | lockout | open |
+| lockout_vout_draw | at most 2 nA | fast_hot | 1.64 nA | lockout_dc | met |
+| lockout_rail_power | at most 0.05 uW | tt | 0.103 uW | lockout_dc | open |
+| coldstart | at most 300 us | every corner | 161 us at slow_cold (18.8 fast_hot) | coldstart | met |
 | stage_leak | at most 10 nA | every corner | 7.05 nA at fast_hot (0.27 tt, 0.022 slow_cold) | stage_leak, extracted stage alone | met |
-| clk_gap | above 0 ns | every corner | 1.32 ns at fast_hot (2.60 tt, 6.50 slow_cold) | clkgen_gap, extracted driver with four extracted stages | met |
+| clk_gap | above 0 ns | every corner | 1.4 ns at fast_hot (2.1 tt, 3.4 slow_cold) | clkgen_gap, extracted driver with four extracted stages | met |
 
 The leak at fast_hot, the plan's 10 nA target at the nominal sample, is met on the
 extracted stages with the lockout's divider. The drawn blocks are KLayout DRC clean and
@@ -92,8 +110,8 @@ contact (lvs of `kahtra_cp_stage`), the level shifter's input cut and the test m
 TCLK input tied to VSS (spec:cosim_count_slow, through the bench's test phase), the
 ring's bias rhigh ten times too long (spec:model_iout_slow), the mux's RUN wired to the
 rail (spec:weak_fast), and the counter's window edge detector on the first synchroniser
-flop (spec:logic_bench). Under the RUN fault `weak` reads -77.5 nA at fast_hot, under
-the rhigh fault the model gives 0.168 uA at slow_cold, and under the bulk fault the chain
+flop (spec:logic_bench). Under the RUN fault `weak` reads -58.5 nA at fast_hot, under
+the rhigh fault the model gives 0.138 uA at slow_cold, and under the bulk fault the chain
 leaks 26 mA (CI run). The datasheet is `doc/datasheet.rst`, with
 its curves drawn by `make curves` and `make sweep` and the absolute maximum ratings by
 `make overrange`.
