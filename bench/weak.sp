@@ -36,8 +36,8 @@ xcore AC1 AC2 VOUT 0 VDD_T TEST_EN TCLK OSC_T kahtra_core
 * 5 us is held until the means of its last two 2.5 us windows lie within 0.05 nA of
 * each other, and at least 10 us after its step, as a stopped level settles 10 to
 * 15 us after it. A level with a stopped clock still undecided after 60 us is judged
-* on its last 5 us. The settling time is 2 us after
-* the ramp, and 4 us for the first level, whose figure only has to be positive.
+* on its last 5 us. The settling time is 2 us after the ramp, and 4 us for the first
+* level, whose figure only has to be positive.
 * The drift of a draining level is the difference of its first and third periods,
 * or of its last two windows. A level whose periods hold fewer than three rises of
 * CLK or of CLKB through half the rail counts as a dead clock. RUN's toggles are
@@ -80,9 +80,11 @@ while level lt length(harvester)
   let recent = floor(mean(marks) * length(marks) + 0.5)
   let gate = v(xcore.run) - 0.5 * v(xcore.rail)
   let kind = 0
+  if (ck_rises ge 5) | (since ge 10u)
+    let q = integ(i(vout))
+  end
 
   if ck_rises ge 5
-    let q = integ(i(vout))
     let r1 = ck_rises - 3
     let r2 = ck_rises - 2
     let r3 = ck_rises - 1
@@ -107,7 +109,6 @@ while level lt length(harvester)
     let t1 = now - 5u
     let t3 = now - 2.5u
     let t4 = now
-    let q = integ(i(vout))
     meas tran qa find q at=$&t1
     meas tran qc find q at=$&t3
     let qd = q[n]
