@@ -1479,8 +1479,10 @@ The CI run ``.ci/run`` of this work's tree on a fresh clone with an empty HOME (
 cores, nothing else running) exited 0 in 42 min 43 s wall and 260 CPU-minutes, with the
 drawn blocks' configurations in SIGNOFF PASS and ``signoff/kahtra.toml`` in SIGNOFF
 OPEN, every failed row in ``signoff/pending``, and all six faults caught. Its spec
-check took 1962 s wall, against 924 s in the CI run of 2026-12-23. Minutes of
-CPU per bench, read from the run folders:
+check took 1962 s wall, against 924 s in the CI run of 2026-12-23, and its faults
+451 s. Minutes of CPU per bench (the sum of its runs' times) and its longest single run,
+read from the run folders, against the plan's budget; the whole run is held to
+30 minutes wall and 200 CPU-minutes on 8 cores:
 
 .. list-table::
    :header-rows: 1
@@ -1488,38 +1490,47 @@ CPU per bench, read from the run folders:
    * - Bench
      - Before (CI run of 2026-12-23)
      - This work's CI run
+     - Longest run here (s)
      - Budget
    * - ``osc_start``
      - 24.0
      - 54.5
+     - 214 (fast_hot)
      - 30
    * - ``weak``
      - 21.0
      - 43.8
+     - 531 (slow_cold, 1.5 V)
      - 25
    * - ``halfcycle``
      - 17.4
      - 34.6
+     - 350 (fast_hot)
      - 22
    * - ``cosim``
      - 16.5
      - 32.6
+     - 719 (fast_hot)
      - 18
    * - ``model``
      - 19.8
      - 39.7
+     - 1172 (fast_hot)
      - 18
    * - ``coldstart``
      - 8.8
      - 16.0
+     - 446 (slow_cold)
      - 10
    * - ``lockout`` and ``lockout_dc``
      - (new)
      - 6.3
+     - 60 (tt)
      - 5
    * - ``clock_duty``, ``leak``
      - about 4
      - 4.8
+     - 112 (fast_hot)
      - 8
 
 Every bench roughly doubled, including those whose decks did not change. The same
@@ -1528,7 +1539,8 @@ one, two runs at a time on this machine, against 105 s in the CI run of 2026-12-
 the machine ran this work about 1.8 times slower than that run, and the design's own
 change costs about 3 %. ``osc_start`` also runs a little longer per level, because a
 level now stops once the ring and both phases have passed, and ``weak`` holds the
-drifting level at slow_cold for eight CK periods. No cut was made here; the overrun is
+drifting level at slow_cold for eight CK periods. ``model`` at fast_hot, at 19.5
+minutes, is over the plan's 15 minutes for a single run. No cut was made here; the overrun is
 the pending row run_budget. A first CI run of the same design, on the commit before,
 ended in SIGNOFF FAIL after 41 min 16 s, because run_margin's misses over the samples
 (6 of 20 below 10 mV) had not been listed in ``signoff/pending``; the list was mended
