@@ -56,18 +56,21 @@ cosct OSC_T 0 10f
 * Each level runs in 5 us chunks from 15 us on, with the rail taken as its mean over
 * the last 10 us, and stops once the ring and both phases have passed; only a level
 * that fails one of them runs the whole 90 us.
-* Bisection on the grid index: 0.30 V, the rows' limit, must pass for the ring, else
-* the search stops there and prints nothing, which fails the rows as a higher figure
-* would. The first split is at 0.25 V, near the slow ring's start, and then a level
-* that passes becomes the top and one that fails the bottom. 0.10 V is taken as
-* failing and is not run, so a ring that started there would read 0.11 V. The
-* clock driver's search then goes on from the ring's bracket, with the lowest level
-* at which the phases passed as its top; with none, vchain_v is not printed.
+* Bisection on the grid index, from a first level of 0.26 V, the slow ring's start.
+* A pass there is followed by 0.25 V, so a slow ring that starts at 0.26 V takes two
+* levels. A fail there is followed by 0.30 V, the rows' limit, which must pass for
+* the ring, else the search stops and prints nothing, which fails the rows as a
+* higher figure would. Then a level that passes becomes the top and one that fails
+* the bottom. 0.10 V is taken as failing and is not run, so a ring that started there
+* would read 0.11 V. The clock driver's search then steps up one level at a time
+* from the highest level at which the phases failed, at or above the ring's bracket,
+* to the lowest at which they pass, as they start within a few levels of the ring;
+* with no pass up to 0.30 V, vchain_v is not printed.
 .control
 let rails = vector(31)
 let lo = 10
-let hi = 30
-let index = 30
+let hi = 0
+let index = 26
 let tested = 0
 let verdict = 0
 let fosc = 0
@@ -133,20 +136,23 @@ while 1
   end
 
   if phase eq 1
-    if tested eq 1
-      if pass eq 0
-        echo "note: the ring does not start at the top of the grid"
-        break
-      end
-      let fosc = rate
-      let index = 25
-      continue
-    end
     if pass
       let hi = index
       let fosc = rate
     else
       let lo = index
+    end
+    if hi eq 0
+      if index ge 30
+        echo "note: the ring does not start at the top of the grid"
+        break
+      end
+      let index = 30
+      continue
+    end
+    if tested eq 1
+      let index = hi - 1
+      continue
     end
     if hi - lo gt 1
       let index = floor((lo + hi) / 2)
@@ -159,14 +165,14 @@ while 1
     end
   end
 
-  if chain_hi eq 0
+  if (chain_hi gt 0) & (chain_hi - chain_lo le 1)
+    break
+  end
+  if chain_lo ge 30
     echo "note: CLK and CLKB do not switch at the top of the grid"
     break
   end
-  if chain_hi - chain_lo le 1
-    break
-  end
-  let index = floor((chain_lo + chain_hi) / 2)
+  let index = chain_lo + 1
 end
 
 if verdict gt 0

@@ -1545,3 +1545,21 @@ the pending row run_budget. A first CI run of the same design, on the commit bef
 ended in SIGNOFF FAIL after 41 min 16 s, because run_margin's misses over the samples
 (6 of 20 below 10 mV) had not been listed in ``signoff/pending``; the list was mended
 and CI was run again.
+
+Run time: osc_start from the slow ring's start
+----------------------------------------------
+
+``osc_start`` bisected from 0.30 V and 0.25 V, and then searched the clock driver's
+start by bisection between the ring's bracket and the lowest level at which the phases
+had passed, so a slow_cold run took four or five levels, each of up to 90 us of the
+whole circuit. The search now starts at 0.26 V, the slow ring's start, and tries
+0.25 V after a pass or 0.30 V after a fail before it bisects, and the clock driver's
+search steps up one level at a time from the ring's bracket, because the phases start
+within two levels of the ring in every run seen. Every level is its own transient from
+rest, so the order of the levels does not change what a level reads. The new and the
+landed deck were run side by side on the same netlists (``signoff sim`` of each tree at
+slow_cold with its 20 samples, and at tt and fast_hot, 46 runs): vfull_v, fosc_mhz,
+vchain_v, vchain_rail_v, vrise_v and run_margin_mv are equal to every printed digit in
+all 23 pairs. At slow_cold a run now takes two to four levels against four or five, and
+the 21 slow_cold runs took 1010 s against 1345 s, 25 % less; tt and fast_hot take six
+levels in both.
