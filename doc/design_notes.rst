@@ -1563,3 +1563,14 @@ vchain_v, vchain_rail_v, vrise_v and run_margin_mv are equal to every printed di
 all 23 pairs. At slow_cold a run now takes two to four levels against four or five, and
 the 21 slow_cold runs took 1010 s against 1345 s, 25 % less; tt and fast_hot take six
 levels in both.
+
+Run time: the model's own halfcycle beside its block runs
+---------------------------------------------------------
+
+The ``model`` bench ran its block runs and then its transistor halfcycle one after the
+other, so at fast_hot it was the longest run of the CI run (1172 s in the clock-chain
+work's CI run). The halfcycle now starts first and runs beside the bridge, ring and
+lockout runs, and the bench waits for it before the agreement, so the bench takes the
+longer of the two runs and holds two cores for that time. Its CPU time is unchanged; its
+wall time at slow_cold fell from 193 s to 135 s (``signoff sim`` of the new and the
+landed tree side by side), with every line of the bench's output and its fit file equal.

@@ -22,6 +22,23 @@ proc spice {name} {
         puts stderr "model: ngspice $name failed: $message"
         exit 1
     }
+    check_log $name
+}
+
+# a run started beside the others, and its end
+proc spice_start {name} {
+    return [open "|ngspice -b $name.sp > $name.log 2>@1" w]
+}
+
+proc spice_wait {name channel} {
+    if {[catch {close $channel} message]} {
+        puts stderr "model: ngspice $name failed: $message"
+        exit 1
+    }
+    check_log $name
+}
+
+proc check_log {name} {
     set channel [open $name.log]
     set text [read $channel]
     close $channel
@@ -39,6 +56,11 @@ proc guarded {what script} {
         exit 1
     }
 }
+
+# the transistor halfcycle for the agreement runs beside the block runs, so that
+# the bench takes the longer of the two and not their sum (two cores for a while)
+bench_deck $root bench/halfcycle.sp halfcycle.sp $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)
+set halfcycle_run [spice_start halfcycle]
 
 # block runs
 bench_deck $root model/model_bridge.sp bridge.sp $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)
@@ -127,8 +149,7 @@ if {$v_start eq ""} {
 }
 
 # agreement with the transistors
-bench_deck $root bench/halfcycle.sp halfcycle.sp $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)
-spice halfcycle
+spice_wait halfcycle $halfcycle_run
 guarded "halfcycle" {
     set iout_transistor [log_figure halfcycle.log iout_ua]
 }
