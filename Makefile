@@ -1,11 +1,12 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 CELLS := kahtra_fbr kahtra_rosc kahtra_lockout kahtra_tmux kahtra_clkgen kahtra_cp_stage
-DRAWN := kahtra_cp_stage kahtra_clkgen
+DRAWN := kahtra_cp_stage kahtra_clkgen kahtra_fbr kahtra_rosc kahtra_tmux kahtra_lockout
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/kahtra.toml
-CONFIGS := signoff/kahtra_cp_stage.toml signoff/kahtra_clkgen.toml signoff/kahtra.toml
+CONFIGS := signoff/kahtra_cp_stage.toml signoff/kahtra_clkgen.toml signoff/kahtra_fbr.toml \
+	signoff/kahtra_rosc.toml signoff/kahtra_tmux.toml signoff/kahtra_lockout.toml signoff/kahtra.toml
 BENCH ?= halfcycle
 CORNER ?= tt
 PYTHON_EXE ?= python3
@@ -27,10 +28,12 @@ build/%.spice: xschem/%.sch xschem/%.sym
 		-o $(CURDIR)/build -N $*.spice $<
 	@test -s $@
 
-build/layout/%.gds: layout/%.tcl
+# magic writes rhigh without nSD and EXTBlock, which the kit's decks need
+build/layout/%.gds: layout/%.tcl layout/resistor_implants.py
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 \
 		|| { tail -20 build/layout/$*.log; exit 1; }
+	$(PYTHON_EXE) layout/resistor_implants.py $@
 	@test -s $@
 
 sim: netlist layout
@@ -63,8 +66,9 @@ crossings: netlist layout
 
 # layout pictures for the README, drawn from the built GDS
 plots: layout
-	$(PYTHON_EXE) doc/render_layout.py build/layout/kahtra_cp_stage.gds doc/kahtra_cp_stage.png
-	$(PYTHON_EXE) doc/render_layout.py build/layout/kahtra_clkgen.gds doc/kahtra_clkgen.png
+	for cell in $(DRAWN); do \
+		$(PYTHON_EXE) doc/render_layout.py build/layout/$$cell.gds doc/$$cell.png || exit 1; \
+	done
 
 # datasheet curves, outside CI: the model bench at every corner, transistor runs at
 # tt and the model's sweeps (about 6 minutes on 8 cores)

@@ -12,7 +12,11 @@ set corners_all {ss_cold_lowt ff_hot_low ss_bcs ff_wcs}
 set plan [list \
     [list kahtra {halfcycle osc_start cosim leak clock_duty weak} $corners_all] \
     [list kahtra_cp_stage {stage_leak} [concat $corners_all sf fs]] \
-    [list kahtra_clkgen {clkgen_gap} [concat $corners_all sf fs]]]
+    [list kahtra_clkgen {clkgen_gap} [concat $corners_all sf fs]] \
+    [list kahtra_fbr {fbr_rail} [concat $corners_all sf fs]] \
+    [list kahtra_rosc {rosc_freq} [concat $corners_all sf fs]] \
+    [list kahtra_tmux {tmux_pass} [concat $corners_all sf fs]] \
+    [list kahtra_lockout {lockout_draw} [concat $corners_all sf fs]]]
 
 # one list per printed line: {figures BENCH WHERE {name value ...}} or {row NAME WHERE TEXT}
 proc parse {text benches} {
@@ -53,7 +57,7 @@ proc table {found expected} {
             set hit 1
             set text {}
             foreach {figure value} $data {
-                if {[regexp {_(ua|uw|na|ns|v|pct)$|^count} $figure]} {
+                if {[regexp {_(ua|uw|na|ns|v|pct|mhz|periods)$|^count} $figure]} {
                     lappend text "$figure $value"
                 }
             }

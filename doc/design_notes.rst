@@ -1574,3 +1574,122 @@ lockout runs, and the bench waits for it before the agreement, so the bench take
 longer of the two runs and holds two cores for that time. Its CPU time is unchanged; its
 wall time at slow_cold fell from 193 s to 135 s (``signoff sim`` of the new and the
 landed tree side by side), with every line of the bench's output and its fit file equal.
+
+Leaf cells drawn: rectifier, ring, mux and lockout
+--------------------------------------------------
+
+The four leaf cells that were simulated from their schematics are drawn by Magic scripts
+under ``layout/`` with the kit's generators, as the stage and the clock driver are, and
+every whole-circuit bench now simulates the six extracted netlists. Each cell has its own
+configuration of kind analog with one row on the cell alone, and is KLayout DRC clean
+and netgen LVS clean (``signoff run`` of each configuration):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um²)
+     - Wiring (fF)
+     - Own row, bench
+     - Figure (extracted)
+   * - ``kahtra_fbr``
+     - 83740
+     - 273
+     - fbr_rail_peak, the bridge alone from 0.55 V behind 500 ohm into 130 kohm
+     - 0.544 V at slow_cold (at least 0.40)
+   * - ``kahtra_rosc``
+     - 3183
+     - 277
+     - rosc_freq_slow, the ring on a 0.45 V rail with the mux as its load
+     - 0.767 MHz at slow_cold (at least 0.2)
+   * - ``kahtra_tmux``
+     - 1689
+     - 112
+     - tmux_pass_slow, OSC through the level shifter at a 0.47 V rail
+     - 3 full OSC_T periods of 3 at slow_cold
+   * - ``kahtra_lockout``
+     - 4674
+     - 314
+     - lockout_cell_draw, current from VOUT at 1.5 V with RUN high
+     - 1.64 nA at fast_hot (at most 2)
+
+The bridge's two halves are mirror copies about the cell's axis, each pMOS over its nMOS
+in one n-well on RAIL, and C_RAIL is twelve MIM devices of 75 x 75 um (5625 um², the
+deck's largest) in four columns of three, top plates joined on TopMetal1 and bottom
+plates on Metal5 down to VSS. The ring's six stage columns stand in a row, and the
+starving mirror is common-centroid (MS1 MS2 MS3 MS4 M1 M1 MS4 MS3 MS2 MS1, each
+2/2 um device as two 1 um units). The mux keeps the rail domain and the VDD_T domain in
+separate n-wells with the level shifter between them. In the lockout, PY and PX are one
+comb of 2 um fingers in the order Y X X Y, the four divider diodes lie side by side in
+their own wells, and the four MIMs of the tap's divider form a 2 x 2 array with CT in
+one corner. The estimated wire loads (six 1 to 5 fF capacitors in the ring, two of
+10 fF in the mux, two of 20 fF at the bridge's inputs) left the schematics.
+
+Figures from the ring alone at 0.45 V (MHz, ``signoff sim`` of the rosc_freq bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - slow_cold
+     - tt
+     - fast_hot
+   * - extracted
+     - 0.767
+     - 1.468
+     - 2.744
+   * - schematic with the wire-load estimates
+     - 0.831
+     - 1.489
+     - 2.676
+   * - schematic without them
+     - 0.885
+     - 1.565
+     - 2.777
+
+The ring's nodes carry 3.6 to 8 fF of wiring against the 1 fF estimates, so the
+extracted ring is 8 % slower at slow_cold than the estimate gave.
+
+Ring: the rhigh serpentine drawn open
+-------------------------------------
+
+The kit's rhigh generator in snake mode leaves a 0.13 um gap between the last finger's
+body and its end contact, and Magic then reads both terminals on one net with a
+meaningless length. Fix: R1 is forty straight 50 um rhigh segments from the generator,
+joined on metal1 at alternate ends, which LVS merges into the schematic's 2000 um with no
+poly bend. The length is one parameter of the script, which the planted rhigh fault sets
+to 20000 um. The forty contact pairs add about 0.2 % of resistance.
+
+Mux and ring: resistors without their implants
+----------------------------------------------
+
+Magic writes rhigh without nSD (7/0) and EXTBlock (111/0), and KLayout's LVS then finds
+no resistor in the GDS. Fix: ``layout/resistor_implants.py`` copies the resistor's pSD
+onto both layers after Magic has written each GDS (a step of the Makefile's layout rule),
+as the kit's rule Rhi.b wants nSD equal to pSD.
+
+Lockout: the generator's narrow nMOS breaks M1.b
+------------------------------------------------
+
+The kit's nMOS generator at w 0.15 um and l 0.5 um, with its own source and drain vias
+and a top gate contact, draws metal1 closer than rule M1.b allows. Fix: the output
+inverters' nMOS (I1N and I2N) are drawn without the generator's vias, with the script's
+own.
+
+Lockout: the comparator pair side by side
+-----------------------------------------
+
+MV and MR are each one 0.3/24 um finger, drawn as two parallel strips 1.2 um apart and
+centred on the same x, not common-centroid: a common centroid needs each split into two
+series halves, a change of the schematic of a cell whose comparator is still to be
+redesigned (pending row lockout_bias). The pair stays on the pending list as
+lockout_matching until that redesign.
+
+Lockout: its own row on a bench of its own
+------------------------------------------
+
+The lockout's own configuration could not reuse ``lockout_dc``, whose RUN load is the
+mux: with ``kahtra_tmux`` listed there as a second cell without a layout, signoff judged
+the row as "kahtra_tmux has no layout yet; met on the schematic" and failed it. Fix: the
+row reads ``lockout_draw``, the cell alone with 5 fF on RUN and a converged operating
+point, which prints the VOUT current only when RUN is high.

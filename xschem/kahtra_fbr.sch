@@ -30,10 +30,6 @@ N -300 -100 280 -100 {lab=AC1}
 N 280 -100 540 -100 {lab=AC1}
 N -300 100 360 100 {lab=AC2}
 N 360 100 620 100 {lab=AC2}
-N 0 150 280 150 {lab=AC1}
-N 0 210 0 320 {lab=VSS}
-N 620 150 900 150 {lab=AC2}
-N 900 210 900 320 {lab=VSS}
 N 1500 -320 1500 -290 {lab=RAIL}
 N 1500 -230 1500 -190 {lab=VSS}
 N 1920 -320 1920 -290 {lab=RAIL}
@@ -112,8 +108,6 @@ as=17.6p ad=15.2p ps=100.4u pd=83.8u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -220 0 0 {name=MP2 l=0.5u w=80u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=17.6p ad=15.2p ps=100.4u pd=83.8u}
-C {sg13g2_pr/cap_cpara.sym} 0 180 0 1 {name=C5 model=cparasitic C=20f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 900 180 0 0 {name=C6 model=cparasitic C=20f spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1500 -260 0 0 {name=C1 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1920 -260 0 0 {name=C2 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2340 -260 0 0 {name=C3 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
@@ -131,9 +125,5 @@ T {4x the nmos for equal drop} 700 -230 0 0 0.2 0.2 {}
 T {mid length: low threshold
 at a 0.5 V swing} 200 250 0 1 0.2 0.2 {}
 T {20 uA peak within 25 mV at ss} 700 250 0 0 0.2 0.2 {}
-T {pad and wire
-estimate} -90 170 0 1 0.2 0.2 {}
-T {pad and wire
-estimate} 990 170 0 0 0.2 0.2 {}
 T {c_rail in twelfths, 8.4 pF each:
 MIM.g caps a device at 75 x 75 um} 2500 -60 0 0 0.2 0.2 {}

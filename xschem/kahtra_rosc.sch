@@ -133,9 +133,6 @@ C {vdd.sym} 420 -50 0 0 {name=l1 lab=RAIL global=false}
 C {gnd.sym} 480 160 0 0 {name=l2 lab=VSS global=false}
 C {gnd.sym} 420 330 0 0 {name=l3 lab=VSS global=false}
 C {lab_wire.sym} 640 80 0 0 {name=l100 lab=N1}
-C {sg13g2_pr/cap_cpara.sym} 740 110 0 0 {name=C2 model=cparasitic C=1f spiceprefix=X}
-T {stage wire estimate} 720 95 0 1 0.2 0.2 {}
-C {gnd.sym} 740 140 0 0 {name=l4 lab=VSS global=false}
 C {lab_wire.sym} 420 230 0 0 {name=l110 lab=T1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 0 0 0 {name=MP2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -153,9 +150,6 @@ C {vdd.sym} 900 -50 0 0 {name=l5 lab=RAIL global=false}
 C {gnd.sym} 960 160 0 0 {name=l6 lab=VSS global=false}
 C {gnd.sym} 900 330 0 0 {name=l7 lab=VSS global=false}
 C {lab_wire.sym} 1120 80 0 0 {name=l101 lab=N2}
-C {sg13g2_pr/cap_cpara.sym} 1220 110 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
-T {stage wire estimate} 1200 95 0 1 0.2 0.2 {}
-C {gnd.sym} 1220 140 0 0 {name=l8 lab=VSS global=false}
 C {lab_wire.sym} 900 230 0 0 {name=l111 lab=T2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1360 0 0 0 {name=MP3 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -173,9 +167,6 @@ C {vdd.sym} 1380 -50 0 0 {name=l9 lab=RAIL global=false}
 C {gnd.sym} 1440 160 0 0 {name=l10 lab=VSS global=false}
 C {gnd.sym} 1380 330 0 0 {name=l11 lab=VSS global=false}
 C {lab_wire.sym} 1600 80 0 0 {name=l102 lab=N3}
-C {sg13g2_pr/cap_cpara.sym} 1700 110 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
-T {stage wire estimate} 1680 95 0 1 0.2 0.2 {}
-C {gnd.sym} 1700 140 0 0 {name=l12 lab=VSS global=false}
 C {lab_wire.sym} 1380 230 0 0 {name=l112 lab=T3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1840 0 0 0 {name=MP4 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -193,9 +184,6 @@ C {vdd.sym} 1860 -50 0 0 {name=l13 lab=RAIL global=false}
 C {gnd.sym} 1920 160 0 0 {name=l14 lab=VSS global=false}
 C {gnd.sym} 1860 330 0 0 {name=l15 lab=VSS global=false}
 C {lab_wire.sym} 2080 80 0 0 {name=l103 lab=N4}
-C {sg13g2_pr/cap_cpara.sym} 2180 110 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
-T {stage wire estimate} 2160 95 0 1 0.2 0.2 {}
-C {gnd.sym} 2180 140 0 0 {name=l16 lab=VSS global=false}
 C {lab_wire.sym} 1860 230 0 0 {name=l113 lab=T4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2320 0 0 0 {name=MP5 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -211,9 +199,6 @@ C {vdd.sym} 2340 -50 0 0 {name=l17 lab=RAIL global=false}
 C {gnd.sym} 2400 160 0 0 {name=l18 lab=VSS global=false}
 C {gnd.sym} 2340 330 0 0 {name=l19 lab=VSS global=false}
 C {lab_wire.sym} 2560 80 0 0 {name=l104 lab=N5}
-C {sg13g2_pr/cap_cpara.sym} 2660 110 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
-T {stage wire estimate} 2640 95 0 1 0.2 0.2 {}
-C {gnd.sym} 2660 140 0 0 {name=l20 lab=VSS global=false}
 C {lab_wire.sym} 320 400 0 0 {name=l120 lab=NB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MP6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -225,6 +210,3 @@ as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 T {output buffer} 2920 155 0 0 0.2 0.2 {}
 C {vdd.sym} 2820 -50 0 0 {name=l21 lab=RAIL global=false}
 C {gnd.sym} 2820 210 0 0 {name=l22 lab=VSS global=false}
-C {sg13g2_pr/cap_cpara.sym} 3140 110 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-T {output wire estimate} 3120 95 0 1 0.2 0.2 {}
-C {gnd.sym} 3140 140 0 0 {name=l23 lab=VSS global=false}

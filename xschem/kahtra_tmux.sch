@@ -135,7 +135,6 @@ N 2060 580 2460 580 {lab=VSS}
 N 2460 580 2800 580 {lab=VSS}
 N 2800 580 3300 580 {lab=VSS}
 N 3300 580 3780 580 {lab=VSS}
-N 3780 580 3980 580 {lab=VSS}
 N 1560 200 1640 200 {lab=CKMUX}
 N 1560 40 1560 200 {lab=CKMUX}
 N 1560 40 2140 40 {lab=CKMUX}
@@ -245,8 +244,6 @@ N 3720 120 3720 200 {lab=GATEB}
 N 3720 200 3720 290 {lab=GATEB}
 N 3780 200 3980 200 {lab=CK}
 N 3980 200 4100 200 {lab=CK}
-N 3980 200 3980 270 {lab=CK}
-N 3980 330 3980 580 {lab=VSS}
 N -1120 580 -1040 580 {lab=VSS}
 N -1040 580 -240 580 {lab=VSS}
 N -240 580 20 580 {lab=VSS}
@@ -309,8 +306,6 @@ N 120 1000 240 1000 {lab=LSN}
 N 240 1000 300 1000 {lab=LSN}
 N 360 980 500 980 {lab=OSC_T}
 N 500 980 600 980 {lab=OSC_T}
-N 500 980 500 1050 {lab=OSC_T}
-N 500 1110 500 1240 {lab=VSS}
 N -280 780 -180 780 {lab=VDD_T}
 N -180 780 120 780 {lab=VDD_T}
 N 120 780 360 780 {lab=VDD_T}
@@ -437,8 +432,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 340 1070 0 0 {name=MN9 l=0.13u w=1u ng=1 m=1 mode
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 T {test-domain buffer} 370 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 1080 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-T {wire to counter} 520 1130 0 0 0.2 0.2 {}
 C {lab_wire.sym} -170 200 0 0 {name=l0 sig_type=std_logic lab=ENB}
 C {lab_wire.sym} 260 360 0 0 {name=l1 sig_type=std_logic lab=S3}
 C {lab_pin.sym} 340 290 0 1 {name=l2 lab=VSS}
@@ -544,8 +537,6 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 T {as the mux nands: drives
 the clock generator input} 3790 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3980 300 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-T {wire to clock generator} 4000 350 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1620 40 0 0 {name=l16 sig_type=std_logic lab=CKMUX}
 C {lab_wire.sym} 1840 60 0 0 {name=l15 sig_type=std_logic lab=CKMUXB}
 C {lab_pin.sym} 1980 230 0 0 {name=l17 lab=RAIL}

@@ -130,22 +130,27 @@ its curves drawn by `make curves` and `make sweep` and the absolute maximum rati
 | `kahtra_rosc` | RAIL OSC VSS | Five-stage current-starved ring, starving current set by an rhigh resistor from RAIL; stage 5 unstarved for a 50 % duty |
 | `kahtra_lockout` | RAIL VOUT RUN VSS | Reverse-pumping lockout: RUN falls when the rail drops below V_OUT/N_OFF, with N_OFF at most 4.3, and rises at least 30 mV higher; V_OUT/4 from four pMOS diodes with their own wells and a 1:3 MIM divider, compared with the rail by a two-stage comparator on the rail |
 | `kahtra_tmux` | RAIL OSC RUN TEST_EN TCLK VDD_T CK OSC_T VSS | Clock mux on the rail (TEST_EN high selects TCLK), CK held low while RUN is low through a latch that is transparent while the selected clock is low, and level shifter from OSC to OSC_T |
-| `kahtra_clkgen` | RAIL CK CLK CLKB VSS | Non-overlapping two-phase clock (NAND latch with parallel pMOS pull-ups, each NAND fed by the other, so that it switches from the ring's start) and tapered plate drivers, drawn in Magic |
-| `kahtra_cp_stage` | IN OUT CLK CLKB VSS | Cross-coupled CMOS pump stage (nMOS 3.5 um, pMOS 8 um, L = 0.5 um) with two 4 pF MIM flying capacitors, pMOS well on OUT, drawn in Magic |
+| `kahtra_clkgen` | RAIL CK CLK CLKB VSS | Non-overlapping two-phase clock (NAND latch with parallel pMOS pull-ups, each NAND fed by the other, so that it switches from the ring's start) and tapered plate drivers |
+| `kahtra_cp_stage` | IN OUT CLK CLKB VSS | Cross-coupled CMOS pump stage (nMOS 3.5 um, pMOS 8 um, L = 0.5 um) with two 4 pF MIM flying capacitors, pMOS well on OUT |
 | `kahtra_core` | AC1 AC2 VOUT VSS VDD_T TEST_EN TCLK OSC_T | The six blocks wired, four stages in a chain (`spice/kahtra_core.spice`) |
 | `kahtra_counter` | clk rst_n win count[15:0] | Self-test counter of oscillator cycles in a tester window (`rtl/kahtra_counter.sv`) |
 
 Leaf cells are xschem schematics under `xschem/`, netlisted into `build/` by `make`.
-`kahtra_cp_stage` and `kahtra_clkgen` are drawn by the Magic scripts under `layout/`
-with the kit's device generators, and every whole-circuit bench simulates their
-extracted netlists (capacitance only). Benches are plain ngspice decks under `bench/`.
+Every leaf cell is drawn by a Magic script under `layout/` with the kit's device
+generators, and every whole-circuit bench simulates the six extracted netlists
+(capacitance only). Each drawn cell has its own configuration in `signoff/` with one row
+on the cell alone. Benches are plain ngspice decks under `bench/`.
 The real-number model, its fit and the decks that the fit runs are under `model/`, and
 the counter's testbenches are beside its RTL under `rtl/`.
 
 | Layout | Size |
 |---|---|
-| ![kahtra_cp_stage](doc/kahtra_cp_stage.png) | `kahtra_cp_stage`, 8411 um² |
+| ![kahtra_fbr](doc/kahtra_fbr.png) | `kahtra_fbr`, 83740 um², of which C_RAIL's twelve MIM devices take 67500 |
+| ![kahtra_rosc](doc/kahtra_rosc.png) | `kahtra_rosc`, 3183 um², with the 2000 um rhigh as forty segments above the stages |
+| ![kahtra_lockout](doc/kahtra_lockout.png) | `kahtra_lockout`, 4674 um², with the four 100 um divider diodes below the comparator |
+| ![kahtra_tmux](doc/kahtra_tmux.png) | `kahtra_tmux`, 1689 um² |
 | ![kahtra_clkgen](doc/kahtra_clkgen.png) | `kahtra_clkgen`, 4497 um² |
+| ![kahtra_cp_stage](doc/kahtra_cp_stage.png) | `kahtra_cp_stage`, 8411 um² |
 
 The pictures are drawn from the built GDS by `make plots` (`doc/render_layout.py`).
 
@@ -157,7 +162,7 @@ kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed o
 that ends in SIGNOFF OPEN has every failing item listed in `signoff/pending`.
 
 On a fresh machine, the first command checks the tools and the kit, netlists the
-schematics, draws the two layouts and runs the whole circuit (`halfcycle`) at the
+schematics, draws the six layouts and runs the whole circuit (`halfcycle`) at the
 typical corner, printing its figures; the second runs every test and the whole sign-off
 over all corners, and prints `signoff/pending`:
 
@@ -166,9 +171,8 @@ over all corners, and prints `signoff/pending`:
 
 `make sim BENCH=leak CORNER=fast_hot` runs one other bench at one corner. `.ci/run`
 calls `make test`, which netlists, draws the layouts, runs the tests of the project's own
-measurement code (`tests/`), runs `signoff run` on `signoff/kahtra_cp_stage.toml`,
-`signoff/kahtra_clkgen.toml` and `signoff/kahtra.toml` in turn, and prints the pending
-list. `make flow` runs the counter through the stock OpenROAD flow in `build/flow` and
+measurement code (`tests/`), runs `signoff run` on the configuration of each drawn cell
+and then on `signoff/kahtra.toml`, and prints the pending list. `make flow` runs the counter through the stock OpenROAD flow in `build/flow` and
 prints its violations and worst setup and hold slack, and `make logic` runs the
 counter's testbench and reset test in Icarus. `make curves` runs the model bench at the
 three corners, the transistor runs at tt that the datasheet cites (the half-cycle, the
