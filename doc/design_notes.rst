@@ -237,10 +237,17 @@ Crossings of the ranges
 specification's ranges (``bench/crossings/corners.toml``): ss at 0 C with 0.55 V and
 VDD_T 1.08 V (ss_cold_lowt); ff at 70 C with 0.55 V (ff_hot_low); ss at 0 C and
 0.55 V with bcs passives (ss_bcs); ff at 70 C and 0.7 V with wcs passives (ff_wcs);
-and sf and fs at 27 C and 0.6 V for the stage and the clock driver. Every row is
+and sf and fs at 27 C and 0.6 V for each drawn cell's own bench. Every row is
 judged at every crossing, so rows that the specification sets at one corner alone
 (leak at fast_hot, rail_peak at slow_cold) show here at the others too. The table
-below is written by the script from that run, failures included.
+below is written by the script from its run of 2026-12-23 on the tree with every leaf
+cell drawn and extracted, failures included. Against the run before, on schematic
+leaves with wire-load estimates, the output at ss_cold_lowt fell from 0.551 to
+0.507 uA, the ring's start at ss_cold_lowt and ss_bcs rose from 0.26 to 0.27 V, and
+``weak``'s worst level at ss_cold_lowt rose from -12.3 to -3.0 nA and at ss_bcs into
+1.5 V from -15.0 to -0.33 nA. At ss_cold_lowt ``weak`` reads a drift of 12.7 nA
+between a draining level's first and third periods, over the 1 nA that the own row
+weak_drift holds at the locked corners.
 
 .. crossings table, written by bench/crossings.tcl
 
@@ -252,100 +259,100 @@ below is written by the script from that run, failures included.
      - Printed
    * - halfcycle
      - ss_cold_lowt
-     - rail_peak_v 0.54394, rail_dip_v 0.033451, iout_ua 0.55088, pin_uw 2.2441, eff_pct 24.547, reverse_share_pct 4.9672
+     - rail_peak_v 0.54435, rail_dip_v 0.037902, iout_ua 0.5071, pin_uw 2.2854, eff_pct 22.189, reverse_share_pct 4.9895
    * - halfcycle
      - ss_cold_lowt vout=1.5
-     - rail_peak_v 0.54444, rail_dip_v 0.03084, iout_ua 0.37901, pin_uw 1.7313, eff_pct 32.837, reverse_share_pct 13.408
+     - rail_peak_v 0.54447, rail_dip_v 0.030038, iout_ua 0.36769, pin_uw 1.689, eff_pct 32.654, reverse_share_pct 9.5355
    * - halfcycle
      - ff_hot_low
-     - rail_peak_v 0.52515, rail_dip_v 0.047369, iout_ua 2.1766, pin_uw 8.4448, eff_pct 25.774, reverse_share_pct 5.3706
+     - rail_peak_v 0.52379, rail_dip_v 0.046628, iout_ua 2.2403, pin_uw 8.7144, eff_pct 25.708, reverse_share_pct 3.9003
    * - halfcycle
      - ff_hot_low vout=1.5
-     - rail_peak_v 0.52709, rail_dip_v 0.043003, iout_ua 1.2901, pin_uw 5.9185, eff_pct 32.698, reverse_share_pct 11.527
+     - rail_peak_v 0.52596, rail_dip_v 0.042998, iout_ua 1.3804, pin_uw 6.3153, eff_pct 32.786, reverse_share_pct 8.7009
    * - halfcycle
      - ss_bcs
-     - rail_peak_v 0.54082, rail_dip_v 0.03443, iout_ua 0.59901, pin_uw 2.604, eff_pct 23.003, reverse_share_pct 5.846
+     - rail_peak_v 0.54161, rail_dip_v 0.035934, iout_ua 0.58447, pin_uw 2.5493, eff_pct 22.927, reverse_share_pct 3.5842
    * - halfcycle
      - ss_bcs vout=1.5
-     - rail_peak_v 0.54187, rail_dip_v 0.03158, iout_ua 0.40036, pin_uw 2.0032, eff_pct 29.979, reverse_share_pct 15.825
+     - rail_peak_v 0.54255, rail_dip_v 0.030501, iout_ua 0.39763, pin_uw 1.9899, eff_pct 29.973, reverse_share_pct 10.581
    * - halfcycle
      - ff_wcs
-     - rail_peak_v 0.67891, rail_dip_v 0.074971, iout_ua 3.7267, pin_uw 15.955, eff_pct 23.358, reverse_share_pct 3.9933
+     - rail_peak_v 0.67617, rail_dip_v 0.074176, iout_ua 3.9417, pin_uw 16.936, eff_pct 23.273, reverse_share_pct 2.9097
    * - halfcycle
      - ff_wcs vout=1.5
-     - rail_peak_v 0.67963, rail_dip_v 0.0707, iout_ua 3.0171, pin_uw 14.066, eff_pct 32.175, reverse_share_pct 7.0741
+     - rail_peak_v 0.6769, rail_dip_v 0.070556, iout_ua 3.2336, pin_uw 15.066, eff_pct 32.194, reverse_share_pct 5.2923
    * - osc_start
      - ss_cold_lowt
-     - vfull_v 0.26
+     - vfull_v 0.27, fosc_mhz 0.065456, vchain_v 0.27, vchain_rail_v 0.26985, vrise_v 0.27426
    * - osc_start
      - ff_hot_low
-     - vfull_v 0.15
+     - vfull_v 0.16, fosc_mhz 0.736, vchain_v 0.16, vchain_rail_v 0.13855, vrise_v 0.32492
    * - osc_start
      - ss_bcs
-     - vfull_v 0.26
+     - vfull_v 0.27, fosc_mhz 0.067408, vchain_v 0.27, vchain_rail_v 0.26984, vrise_v 0.27443
    * - osc_start
      - ff_wcs
-     - vfull_v 0.15
+     - vfull_v 0.16, fosc_mhz 0.66542, vchain_v 0.15, vchain_rail_v 0.14875, vrise_v 0.32444
    * - cosim
      - ss_cold_lowt
-     - rail_mean_v 0.51328, counter_count 51, count_err 0
+     - rail_mean_v 0.51357, counter_count 51, count_err 0
    * - cosim
      - ff_hot_low
-     - rail_mean_v 0.48688, counter_count 53, count_err 0
+     - rail_mean_v 0.48549, counter_count 52, count_err 0
    * - cosim
      - ss_bcs
-     - rail_mean_v 0.50962, counter_count 51, count_err 0
+     - rail_mean_v 0.51038, counter_count 51, count_err 0
    * - cosim
      - ff_wcs
-     - rail_mean_v 0.49319, counter_count 51, count_err 0
+     - rail_mean_v 0.49128, counter_count 52, count_err 0
    * - leak
      - ss_cold_lowt
-     - ileak_na 0.0022225, drift_pct 0.16344
+     - ileak_na 0.0022178, drift_pct 0.5224
    * - leak
      - ff_hot_low
-     - ileak_na 7.7651, drift_pct 0.00019317
+     - ileak_na 7.7657, drift_pct 0.00014165
    * - leak
      - ss_bcs
-     - ileak_na 0.0022179, drift_pct 1.0445
+     - ileak_na 0.0022271, drift_pct 0.59321
    * - leak
      - ff_wcs
-     - ileak_na 7.7649, drift_pct 0.00016742
+     - ileak_na 7.7656, drift_pct 0.00016741
    * - clock_duty
      - ss_cold_lowt
-     - period_ns 949.96, osc_duty_pct 50.267, clk_high_ns 463.54, clkb_high_ns 472.51, clk_duty_pct 48.796, clkb_duty_pct 49.742
+     - period_ns 964.5, osc_duty_pct 51.561, clk_high_ns 460.88, clkb_high_ns 495.9, clk_duty_pct 47.78, clkb_duty_pct 51.416
    * - clock_duty
      - ff_hot_low
-     - period_ns 355.08, osc_duty_pct 50.272, clk_high_ns 172.26, clkb_high_ns 177.17, clk_duty_pct 48.513, clkb_duty_pct 49.897
+     - period_ns 341.26, osc_duty_pct 51.222, clk_high_ns 163.2, clkb_high_ns 174.11, clk_duty_pct 47.821, clkb_duty_pct 51.021
    * - clock_duty
      - ss_bcs
-     - period_ns 652.3, osc_duty_pct 50.456, clk_high_ns 314.59, clkb_high_ns 323.33, clk_duty_pct 48.221, clkb_duty_pct 49.568
+     - period_ns 682.24, osc_duty_pct 51.455, clk_high_ns 325.76, clkb_high_ns 348.36, clk_duty_pct 47.731, clkb_duty_pct 51.064
    * - clock_duty
      - ff_wcs
-     - period_ns 445.97, osc_duty_pct 51.644, clk_high_ns 212.88, clkb_high_ns 229.92, clk_duty_pct 47.735, clkb_duty_pct 51.555
+     - period_ns 409.38, osc_duty_pct 53.108, clk_high_ns 189.79, clkb_high_ns 217.23, clk_duty_pct 46.362, clkb_duty_pct 53.063
    * - weak
      - ss_cold_lowt
-     - iout_min_na -12.32, level_min_v 0.3, drift_max_na 7.1493
+     - iout_min_na -3.0406, level_min_v 0.21, drift_max_na 12.732
    * - weak
      - ss_cold_lowt vout=1.5
-     - iout_min_na -3.1608, level_min_v 0.14, drift_max_na 0.049525
+     - iout_min_na -3.1498, level_min_v 0.14, drift_max_na 0.049971
    * - weak
      - ff_hot_low
-     - iout_min_na -2.4634, level_min_v 0.14, drift_max_na 0.049492
+     - iout_min_na -2.4569, level_min_v 0.14, drift_max_na 0.049038
    * - weak
      - ff_hot_low vout=1.5
-     - iout_min_na -3.4242, level_min_v 0.14, drift_max_na 0.047508
+     - iout_min_na -3.405, level_min_v 0.14, drift_max_na 0.049095
    * - weak
      - ss_bcs
-     - iout_min_na -15.009, level_min_v 0.3, drift_max_na 4.3292
+     - iout_min_na -0.32869, level_min_v 0.14, drift_max_na 0.02671
    * - weak
      - ss_bcs vout=1.5
-     - iout_min_na -3.1964, level_min_v 0.14, drift_max_na 0.049056
+     - iout_min_na -3.2367, level_min_v 0.14, drift_max_na 0.049761
    * - weak
      - ff_wcs
-     - iout_min_na -2.4896, level_min_v 0.14, drift_max_na 0.047579
+     - iout_min_na -2.4724, level_min_v 0.14, drift_max_na 0.047175
    * - weak
      - ff_wcs vout=1.5
-     - iout_min_na -3.4529, level_min_v 0.14, drift_max_na 0.046152
+     - iout_min_na -3.4192, level_min_v 0.14, drift_max_na 0.049092
    * - stage_leak
      - ss_cold_lowt
      - stage_ileak_na 0.022474
@@ -366,79 +373,181 @@ below is written by the script from that run, failures included.
      - stage_ileak_na 0.49057
    * - clkgen_gap
      - ss_cold_lowt
-     - gap_clk_ns 6.5, gap_clkb_ns 6.53, gap_ns 6.5
+     - gap_clk_ns 3.4, gap_clkb_ns 4.09, gap_ns 3.4
    * - clkgen_gap
      - ff_hot_low
-     - gap_clk_ns 2.28, gap_clkb_ns 2.69, gap_ns 2.28
+     - gap_clk_ns 2.49, gap_clkb_ns 2.11, gap_ns 2.11
    * - clkgen_gap
      - ss_bcs
-     - gap_clk_ns 6.56, gap_clkb_ns 6.59, gap_ns 6.56
+     - gap_clk_ns 3.44, gap_clkb_ns 4.13, gap_ns 3.44
    * - clkgen_gap
      - ff_wcs
-     - gap_clk_ns 1.3, gap_clkb_ns 1.89, gap_ns 1.3
+     - gap_clk_ns 1.91, gap_clkb_ns 1.38, gap_ns 1.38
    * - clkgen_gap
      - sf
-     - gap_clk_ns 2.49, gap_clkb_ns 2.77, gap_ns 2.49
+     - gap_clk_ns 2.32, gap_clkb_ns 2.14, gap_ns 2.14
    * - clkgen_gap
      - fs
-     - gap_clk_ns 2.78, gap_clkb_ns 3.07, gap_ns 2.78
+     - gap_clk_ns 2.34, gap_clkb_ns 2.15, gap_ns 2.15
+   * - fbr_rail
+     - ss_cold_lowt
+     - rail_peak_v 0.54413
+   * - fbr_rail
+     - ff_hot_low
+     - rail_peak_v 0.54547
+   * - fbr_rail
+     - ss_bcs
+     - rail_peak_v 0.54416
+   * - fbr_rail
+     - ff_wcs
+     - rail_peak_v 0.69526
+   * - fbr_rail
+     - sf
+     - rail_peak_v 0.59532
+   * - fbr_rail
+     - fs
+     - rail_peak_v 0.59516
+   * - rosc_freq
+     - ss_cold_lowt
+     - fosc_mhz 0.76773
+   * - rosc_freq
+     - ff_hot_low
+     - fosc_mhz 2.7442
+   * - rosc_freq
+     - ss_bcs
+     - fosc_mhz 1.0873
+   * - rosc_freq
+     - ff_wcs
+     - fosc_mhz 1.9853
+   * - rosc_freq
+     - sf
+     - fosc_mhz 1.5808
+   * - rosc_freq
+     - fs
+     - fosc_mhz 1.3813
+   * - tmux_pass
+     - ss_cold_lowt
+     - osct_periods 3, ck_duty_pct 50.841
+   * - tmux_pass
+     - ff_hot_low
+     - osct_periods 3, ck_duty_pct 50.883
+   * - tmux_pass
+     - ss_bcs
+     - osct_periods 3, ck_duty_pct 50.839
+   * - tmux_pass
+     - ff_wcs
+     - osct_periods 3, ck_duty_pct 50.883
+   * - tmux_pass
+     - sf
+     - osct_periods 3, ck_duty_pct 50.294
+   * - tmux_pass
+     - fs
+     - osct_periods 3, ck_duty_pct 51.501
+   * - lockout_draw
+     - ss_cold_lowt
+     - run_v 0.45, ivout_na 0.033083
+   * - lockout_draw
+     - ff_hot_low
+     - run_v 0.44995, ivout_na 1.6398
+   * - lockout_draw
+     - ss_bcs
+     - run_v 0.45, ivout_na 0.033083
+   * - lockout_draw
+     - ff_wcs
+     - run_v 0.44995, ivout_na 1.6398
+   * - lockout_draw
+     - sf
+     - run_v 0.45, ivout_na 0.71812
+   * - lockout_draw
+     - fs
+     - run_v 0.44999, ivout_na 0.16219
    * - row iout_typ
      - 
-     - missed on the schematic: 0.550875 uA (at least 1) at ss_cold_lowt; 4 values from 0.55088 to 3.7267, 2 outside
+     - missed: 0.507097 uA (at least 1) at ss_cold_lowt; 4 values from 0.5071 to 3.9417, 2 outside
    * - row iout
      - 
-     - met on the schematic: 0.550875 uA (at least 0.2) at ss_cold_lowt; 4 values from 0.55088 to 3.7267
+     - met: 0.507097 uA (at least 0.2) at ss_cold_lowt; 4 values from 0.5071 to 3.9417
    * - row osc_startup
      - 
-     - met on the schematic: 0.26 V (at most 0.3) at ss_cold_lowt; 4 values from 0.15 to 0.26
+     - met: 0.27 V (at most 0.3) at ss_cold_lowt; 4 values from 0.16 to 0.27
    * - row pin
      - 
-     - missed on the schematic: 15.955 uW (at most 10) at ff_wcs; 4 values from 2.2441 to 15.955, 1 outside
+     - missed: 16.9365 uW (at most 10) at ff_wcs; 4 values from 2.2854 to 16.936, 1 outside
    * - row leak
      - 
-     - met on the schematic: 7.76507 nA (at most 20) at ff_hot_low; 4 values from 0.0022179 to 7.7651
+     - met: 7.7657 nA (at most 20) at ff_hot_low; 4 values from 0.0022178 to 7.7657
    * - row cosim_count
      - 
-     - met on the schematic: 0 counts (at most 1) at ss_cold_lowt; 4 values from 0 to 0
+     - met: 0 counts (at most 1) at ss_cold_lowt; 4 values from 0 to 0
    * - row efficiency
      - 
-     - met on the schematic: 23.0035 % (at least 15) at ss_bcs; 4 values from 23.003 to 25.774
+     - met: 22.1887 % (at least 15) at ss_cold_lowt; 4 values from 22.189 to 25.708
    * - row iout_1v5
      - 
-     - missed on the schematic: 0.379008 uA (at least 1) at ss_cold_lowt vout=1.5; 4 values from 0.37901 to 3.0171, 2 outside
+     - missed: 0.367686 uA (at least 1) at ss_cold_lowt vout=1.5; 4 values from 0.36769 to 3.2336, 2 outside
    * - row reverse_share
      - 
-     - missed on the schematic: 5.84596 % (at most 5) at ss_bcs; 4 values from 3.9933 to 5.846, 2 outside
+     - met: 4.98952 % (at most 5) at ss_cold_lowt; 4 values from 2.9097 to 4.9895
    * - row cosim_rail
      - 
-     - met on the schematic: 0.5132755 V (at least 0.47, at most 0.53) at ss_cold_lowt; 4 values from 0.48688 to 0.51328
+     - met: 0.4854855 V (at least 0.47, at most 0.53) at ff_hot_low; 4 values from 0.48549 to 0.51357
    * - row cosim_count_slow
      - 
-     - met on the schematic: 0 counts (at most 1) at ss_cold_lowt; 4 values from 0 to 0
+     - met: 0 counts (at most 1) at ss_cold_lowt; 4 values from 0 to 0
    * - row clock_duty
      - 
-     - met on the schematic: 47.73545 % (at least 45, at most 55) at ff_wcs; 4 values from 47.735 to 48.796
+     - met: 46.36168 % (at least 45, at most 55) at ff_wcs; 4 values from 46.362 to 47.821
    * - row weak
      - 
-     - met on the schematic: -15.0088 nA (at least -20) at ss_bcs; 4 values from -15.009 to -2.4634
+     - met: -3.0406 nA (at least -20) at ss_cold_lowt; 4 values from -3.0406 to -0.32869
    * - row weak_1v5
      - 
-     - met on the schematic: -3.45292 nA (at least -20) at ff_wcs vout=1.5; 4 values from -3.4529 to -3.1608
+     - met: -3.4192 nA (at least -20) at ff_wcs vout=1.5; 4 values from -3.4192 to -3.1498
    * - row weak_fast
      - 
-     - met on the schematic: -15.0088 nA (at least -20) at ss_bcs; 4 values from -15.009 to -2.4634
+     - met: -3.0406 nA (at least -20) at ss_cold_lowt; 4 values from -3.0406 to -0.32869
+   * - row weak_drift
+     - 
+     - missed: 12.7322 nA (at most 1) at ss_cold_lowt; 4 values from 0.02671 to 12.732, 1 outside
+   * - row weak_toggles
+     - 
+     - met: 1 toggles (at most 1) at ss_cold_lowt; 4 values from 1 to 1
+   * - row weak_dead_clock
+     - 
+     - met: 0 levels (at most 0) at ss_cold_lowt; 4 values from 0 to 0
+   * - row weak_drift_1v5
+     - 
+     - met: 0.0499705 nA (at most 1) at ss_cold_lowt vout=1.5; 4 values from 0.049092 to 0.049971
+   * - row weak_toggles_1v5
+     - 
+     - met: 1 toggles (at most 1) at ss_cold_lowt vout=1.5; 4 values from 1 to 1
+   * - row weak_dead_clock_1v5
+     - 
+     - met: 0 levels (at most 0) at ss_cold_lowt vout=1.5; 4 values from 0 to 0
    * - row leak_balanced
      - 
-     - met on the schematic: 0 stages (at most 0) at ss_cold_lowt; 4 values from 0 to 0
+     - met: 0 stages (at most 0) at ss_cold_lowt; 4 values from 0 to 0
    * - row leak_settled
      - 
-     - missed on the schematic: 1.04453 % (at most 1) at ss_bcs; 4 values from 0.00016742 to 1.0445, 1 outside
+     - met: 0.59321 % (at most 1) at ss_bcs; 4 values from 0.00014165 to 0.59321
    * - row stage_leak
      - 
      - met: 7.05237 nA (at most 10) at ff_hot_low; 6 values from 0.022474 to 7.0524
    * - row clk_gap
      - 
-     - met: 1.3 ns (at least 0) at ff_wcs; 6 values from 1.3 to 6.56
+     - met: 1.38 ns (at least 0) at ff_wcs; 6 values from 1.38 to 3.44
+   * - row fbr_rail_peak
+     - 
+     - met: 0.544127 V (at least 0.4) at ss_cold_lowt; 6 values from 0.54413 to 0.69526
+   * - row rosc_freq_slow
+     - 
+     - met: 0.767731 MHz (at least 0.2) at ss_cold_lowt; 6 values from 0.76773 to 2.7442
+   * - row tmux_pass_slow
+     - 
+     - met: 3 periods (at least 3) at ss_cold_lowt; 6 values from 3 to 3
+   * - row lockout_cell_draw
+     - 
+     - met: 1.63978 nA (at most 2) at ff_hot_low; 6 values from 0.033083 to 1.6398
 
 .. end of the crossings table
 
@@ -1693,3 +1802,24 @@ mux: with ``kahtra_tmux`` listed there as a second cell without a layout, signof
 the row as "kahtra_tmux has no layout yet; met on the schematic" and failed it. Fix: the
 row reads ``lockout_draw``, the cell alone with 5 fF on RUN and a converged operating
 point, which prints the VOUT current only when RUN is high.
+
+Weak: a slow phase swap below the ring's start
+----------------------------------------------
+
+With every leaf cell extracted, ``weak`` at slow_cold (and at the crossing
+ss_cold_lowt, which differs from it only in the unpowered VDD_T) reads a drift of
+12.7 nA at its 0.21 V level, where the rail sits at 0.206 V, below the ring's start,
+against the 1 nA that weak_drift allows; the level's mean over its last 5 us is
+-3.04 nA. A sandbox rerun of the CI deck with the phases saved shows the cause. RUN has
+been low since the 0.30 V level, but the mux's latch holds CK at whatever level it had
+until the selected clock goes low, and the ring below its start runs a slow swing of
+about 100 us. CK, high since the 0.27 V level, falls at 131 us when OSC rises, the
+clock driver's phases swap over about 20 us at that rail, and at 177 us CLK rises again
+with CK low. Each slow swap moves charge through the stages, and the output current
+swings between +63 and -128 nA; its mean over the whole 60 us level is -0.14 nA, so
+the charge mostly comes back, but the level never settles within the bench's 60 us
+hold and its last two windows differ by 12.7 nA. On schematic leaves with wire-load
+estimates the same level settled (CI run of the clock-chain work). No fix has been
+tried yet: the phases below the ring's start need a parked state that does not wait for
+a clock edge and holds against leakage at 0.2 V, a change of the mux and the clock
+driver that needs its own review. The row stays open in ``signoff/pending``.
