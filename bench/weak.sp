@@ -35,9 +35,10 @@ xcore AC1 AC2 VOUT 0 VDD_T TEST_EN TCLK OSC_T kahtra_core
 * held for more periods, up to the twelfth rise. A level with no CK rise in its last
 * 5 us is held until the means of its last two 2.5 us windows lie within 0.05 nA of
 * each other, and at least 10 us after its step, as a stopped level settles 10 to
-* 15 us after it. A level with a stopped clock still undecided after 60 us is judged
-* on its last 5 us. The settling time is 2 us after the ramp, and 4 us for the first
-* level, whose figure only has to be positive.
+* 15 us after it, or up to about 70 us below the ring's start, where a slow phase swap
+* is still settling. A level with a stopped clock still undecided after 100 us is
+* judged on its last 5 us. The settling time is 2 us after the ramp, and 4 us for the
+* first level, whose figure only has to be positive.
 * The drift of a draining level is the difference of its first and third periods,
 * or of its last two windows. A level whose periods hold fewer than three rises of
 * CLK or of CLKB through half the rail counts as a dead clock. RUN's toggles are
@@ -121,9 +122,9 @@ while level lt length(harvester)
       let kind = 2
       set judged = "settled with the clock stopped"
     end
-    if (kind eq 0) & (since ge 60u) & (ck_rises lt 5)
+    if (kind eq 0) & (since ge 100u) & (ck_rises lt 5)
       let kind = 3
-      set judged = "unsettled after 60 us"
+      set judged = "unsettled after 100 us"
     end
   end
 
