@@ -1,6 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
-CELLS := kahtra_fbr kahtra_rosc kahtra_lockout kahtra_tmux kahtra_clkgen kahtra_cp_stage
+LDO_PARTS := kahtra_ldo_ref kahtra_ldo_amp kahtra_ldo_fb
+CELLS := kahtra_fbr kahtra_rosc kahtra_lockout kahtra_tmux kahtra_clkgen kahtra_cp_stage kahtra_ldo $(LDO_PARTS)
 DRAWN := kahtra_cp_stage kahtra_clkgen kahtra_fbr kahtra_rosc kahtra_tmux kahtra_lockout
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -13,7 +14,7 @@ PYTHON_EXE ?= python3
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist layout sim logic flow test unit signoff crossings plots curves sweep overrange clean
+.PHONY: all netlist layout sim logic flow test unit signoff crossings plots curves sweep overrange ldo-curves top-coldstart clean
 
 all: netlist layout
 
@@ -21,12 +22,16 @@ netlist: $(CELLS:%=build/%.spice) build/kahtra_counter.vvp
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
-# xschem keeps its top cell as a comment unless top_is_subckt is set
+# xschem keeps its top cell as a comment unless top_is_subckt is set; the LDO's
+# netlist holds its three parts, whose symbols lie beside it
 build/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+		--tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
 		-o $(CURDIR)/build -N $*.spice $<
 	@test -s $@
+
+build/kahtra_ldo.spice: $(LDO_PARTS:%=xschem/%.sch) $(LDO_PARTS:%=xschem/%.sym)
 
 # magic writes rhigh without nSD and EXTBlock, which the kit's decks need
 build/layout/%.gds: layout/%.tcl layout/resistor_implants.py
@@ -81,6 +86,15 @@ curves: netlist layout
 sweep: netlist layout
 	command -v gnuplot >/dev/null || apt-get install -y -qq gnuplot-nox
 	tclsh doc/sweep.tcl
+
+# the LDO's ripple rejection and load-step curves, outside CI (under a minute)
+ldo-curves: netlist layout
+	command -v gnuplot >/dev/null || apt-get install -y -qq gnuplot-nox
+	tclsh doc/ldo_plots.tcl
+
+# the core and the LDO from an empty store, outside CI (about 40 minutes at tt)
+top-coldstart: netlist layout
+	signoff sim $(CONFIG) top_coldstart --corner tt --samples 0
 
 # absolute maximum ratings, outside CI: the whole circuit at fast_hot with the harvester
 # above its range, into the clamp at 1.0 and 1.5 V and into a bare 100 pF store from empty

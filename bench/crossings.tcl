@@ -16,7 +16,8 @@ set plan [list \
     [list kahtra_fbr {fbr_rail} [concat $corners_all sf fs]] \
     [list kahtra_rosc {rosc_freq} [concat $corners_all sf fs]] \
     [list kahtra_tmux {tmux_pass} [concat $corners_all sf fs]] \
-    [list kahtra_lockout {lockout_draw} [concat $corners_all sf fs]]]
+    [list kahtra_lockout {lockout_draw} [concat $corners_all sf fs]] \
+    [list kahtra_ldo {ldo_dc} {tt_cold tt_hot ss_hot ff_cold}]]
 
 # one list per printed line: {figures BENCH WHERE {name value ...}} or {row NAME WHERE TEXT}
 proc parse {text benches} {
@@ -57,7 +58,7 @@ proc table {found expected} {
             set hit 1
             set text {}
             foreach {figure value} $data {
-                if {[regexp {_(ua|uw|na|ns|v|pct|mhz|periods)$|^count} $figure]} {
+                if {[regexp {_(ua|uw|na|ns|v|mv|pct|mhz|periods)$|^count} $figure]} {
                     lappend text "$figure $value"
                 }
             }

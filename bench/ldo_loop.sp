@@ -22,10 +22,9 @@ cload VREG 0 1n
 * and C_LOAD 1 and 10 nF; the gain margin is taken where the phase first reaches
 * -180 degrees, and counts as 99 dB where it never does
 .control
-let margins = vector(2)
+let margins = vector(3)
 let margins[0] = 999
 let margins[1] = 999
-let fast_load = vector(1)
 foreach vi 1.0 1.5
   foreach rl 9e6 90e3
     foreach cl 1n 10n
@@ -50,7 +49,7 @@ foreach vi 1.0 1.5
       let margins[0] = min(margins[0], pm)
       let margins[1] = min(margins[1], gm)
       if ($vi eq 1.0) & ($rl eq 90e3) & ($cl eq 1n)
-        let fast_load[0] = pm
+        let margins[2] = pm
       end
       destroy all
     end
@@ -58,7 +57,7 @@ foreach vi 1.0 1.5
 end
 let pm_min_deg = margins[0]
 let gm_min_db = margins[1]
-let pm_10u_1n_deg = fast_load[0]
+let pm_10u_1n_deg = margins[2]
 echo "pm_min_deg = $&pm_min_deg"
 echo "gm_min_db = $&gm_min_db"
 echo "pm_10u_1n_deg = $&pm_10u_1n_deg"

@@ -34,5 +34,8 @@ let settle_us = (max(tlow, thigh) - 20u) * 1e6
 echo "vreg_before_v = $&vbefore"
 echo "undershoot_mv = $&undershoot_mv"
 echo "settle_us = $&settle_us"
+set wr_singlescale
+set wr_vecnames
+wrdata ldo_step.txt v(vreg)
 .endc
 .end

@@ -54,7 +54,13 @@ Pins
      - harvester terminals
    * - VOUT
      - output
-     - pump output, to the storage capacitor and its clamp (at most 1.5 V)
+     - pump output, to the storage capacitor and its clamp (at most 1.5 V); the LDO's input in ``kahtra_top``
+   * - VREG
+     - output
+     - the LDO's 0.90 V output to the sensor chip, with its 1 to 10 nF decoupling (``kahtra_top``)
+   * - EN
+     - input
+     - the LDO's enable from the sensor chip, VOUT domain, high to regulate (``kahtra_top``)
    * - VSS
      - supply
      - ground of every domain
@@ -683,6 +689,85 @@ tt, slow_cold and fast_hot (CI run of this work).
    half-cycle holds only 9 to 45 clock periods and the model's means over whole periods
    are a coarse description.
 
+Output LDO
+----------
+
+``kahtra_ldo`` supplies the sensor chip at 0.90 V from the store (VIN is the core's
+VOUT). EN is in the VIN domain and comes from the sensor chip: while EN is low the LDO
+draws only leakage and VREG falls to VSS through its load, so a store that is still
+charging is not loaded. EN should be raised once the store is charged, on a store of at
+least twice C_LOAD: raising it into an empty C_LOAD shares the store's charge, and a
+2 nF store at 1.5 V falls to 0.97 to 0.99 V while VREG reaches its window. On such a
+store at slow_cold the LDO then runs down the store once V_IN is within 15 mV of VREG
+(design notes, "LDO loop: third attempt"), so a store of several times C_LOAD, or EN
+held low until the store is above about 1.1 V, is advised. C_LOAD, the sensor chip's
+decoupling, is 1 to 10 nF. Figures are of the LDO's schematic, from the CI run's
+``ldo_dc``, ``ldo_loop``, ``ldo_step`` and ``ldo_start`` at V_IN 1.0 and 1.5 V, and
+``ldo_psrr`` by ``make ldo-curves`` at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - tt / slow_cold / fast_hot
+   * - VREG (0.81 to 0.99 V untrimmed)
+     - V_IN 1.0 to 1.5 V, load 0 to 10 uA
+     - 0.891 to 0.902 / 0.927 to 0.937 / 0.881 to 0.899 V
+   * - VREG over 10 mismatch samples
+     - tt
+     - 0.853 to 0.933 V
+   * - Line regulation (at most 10 mV)
+     - V_IN 1.0 to 1.5 V
+     - 7.0 / 7.5 / 9.6 mV
+   * - Load regulation (at most 10 mV)
+     - load 0 to 10 uA
+     - 5.1 / 5.0 / 8.8 mV
+   * - Quiescent current from V_IN (at most 100 nA)
+     - EN high, no load
+     - 46.7 / 33.9 / 88.5 nA
+   * - Off current from V_IN (at most 2 nA at fast_hot)
+     - EN low, V_IN 1.5 V
+     - 0.16 / 0.04 / 2.20 nA (over the limit, ``signoff/pending``)
+   * - Phase margin (at least 45 degrees)
+     - 0.1 and 10 uA, 1 and 10 nF
+     - 62.1 / 62.9 / 60.9 degrees, worst at V_IN 1.5 V, 10 uA, 1 nF
+   * - Gain margin (at least 10 dB)
+     - 0.1 and 10 uA, 1 and 10 nF
+     - 13.6 / 13.7 / 13.7 dB
+   * - Undershoot for 0.1 to 10 uA in 100 ns (at most 35 mV)
+     - 1 nF, V_IN 1.0 V
+     - 7.1 / 7.4 / 8.1 mV, within 1 % at once
+   * - Error 200 us after V_IN reaches 1.0 V (at most 5 %)
+     - V_IN from 0 in 100 us, EN tied to it, 1 nF, 10 uA
+     - 0.27 / 0.10 / 0.00 %
+   * - VREG 200 us after EN
+     - 2 nF store at 1.5 V, empty 1 nF, 0.1 uA
+     - 0.900 / 0.940 / 0.888 V
+   * - Ripple rejection from V_IN
+     - tt, 10 uA, 1 nF, at 10 kHz / 1 MHz
+     - 25.3 / 38.4 dB
+   * - Output noise, 10 Hz to 100 kHz (a ``.noise`` estimate)
+     - tt, 10 uA, 1 nF
+     - 1.11 mV rms
+
+The reference spreads most with the resistor corner against the process corner, which
+the locked corners pair: VREG at tt 0 C, tt 70 C, ss 70 C and ff 0 C (``make
+crossings``) is 0.882 to 0.891, 0.909 to 0.922, 0.945 to 0.960 and 0.843 to 0.853 V,
+and the line regulation at ss 70 C is 11.3 mV. A trim to within 2 % is the LDO's next
+step.
+
+.. image:: curve_ldo_psrr.png
+
+Ripple rejection from V_IN to VREG at tt (schematic, ``make ldo-curves``). The pump's
+clock, 1 to 3 MHz, lies where the rejection is 38 dB or more, and the harvester's
+half-cycle ripple on the store lies near its floor of 25 dB.
+
+.. image:: curve_ldo_step.png
+
+VREG for a load step from 0.1 to 10 uA in 100 ns at 20 us, tt, V_IN 1.0 V, 1 nF
+(schematic, ``make ldo-curves``).
+
 Layout
 ------
 
@@ -692,14 +777,27 @@ Layout
    * - Cell
      - Area
      - Picture
-   * - ``kahtra_cp_stage``
-     - 8411 um²
-     - ``doc/kahtra_cp_stage.png``
+   * - ``kahtra_fbr``
+     - 83740 um² (316 x 265 um, C_RAIL 67500 um² of it)
+     - ``doc/kahtra_fbr.png``
+   * - ``kahtra_rosc``
+     - 3183 um²
+     - ``doc/kahtra_rosc.png``
+   * - ``kahtra_lockout``
+     - 4674 um² (107 x 44 um)
+     - ``doc/kahtra_lockout.png``
+   * - ``kahtra_tmux``
+     - 1689 um² (62 x 27 um)
+     - ``doc/kahtra_tmux.png``
    * - ``kahtra_clkgen``
      - 4497 um²
      - ``doc/kahtra_clkgen.png``
+   * - ``kahtra_cp_stage``
+     - 8411 um² (four in the core)
+     - ``doc/kahtra_cp_stage.png``
 
-Both are drawn by Magic scripts under ``layout/`` with the kit's device generators, are
-clean in the kit's KLayout DRC and in netgen LVS, and are simulated from their extracted
-netlists (capacitance only) in every whole-circuit run. The bridge, ring, lockout and
-test mux are not drawn yet.
+Every leaf cell of the core is drawn by a Magic script under ``layout/`` with the kit's
+device generators, is clean in the kit's KLayout DRC and in netgen LVS, and is simulated
+from its extracted netlist (capacitance only) in every whole-circuit run. The leaf cells
+add up to 131,400 um² with the four stages; the core's own placement and wiring are not
+drawn yet, and neither is the LDO.

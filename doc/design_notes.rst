@@ -283,16 +283,16 @@ weak_drift holds at the locked corners.
      - rail_peak_v 0.6769, rail_dip_v 0.070556, iout_ua 3.2336, pin_uw 15.066, eff_pct 32.194, reverse_share_pct 5.2923
    * - osc_start
      - ss_cold_lowt
-     - vfull_v 0.27, fosc_mhz 0.065456, vchain_v 0.27, vchain_rail_v 0.26985, vrise_v 0.27426
+     - vfull_v 0.27, fosc_mhz 0.065456, vchain_v 0.27, vchain_rail_v 0.26985, vrise_v 0.27426, run_margin_mv 4.4092
    * - osc_start
      - ff_hot_low
-     - vfull_v 0.16, fosc_mhz 0.736, vchain_v 0.16, vchain_rail_v 0.13855, vrise_v 0.32492
+     - vfull_v 0.16, fosc_mhz 0.736, vchain_v 0.16, vchain_rail_v 0.13855, vrise_v 0.32492, run_margin_mv 186.37
    * - osc_start
      - ss_bcs
-     - vfull_v 0.27, fosc_mhz 0.067408, vchain_v 0.27, vchain_rail_v 0.26984, vrise_v 0.27443
+     - vfull_v 0.27, fosc_mhz 0.067408, vchain_v 0.27, vchain_rail_v 0.26984, vrise_v 0.27443, run_margin_mv 4.594
    * - osc_start
      - ff_wcs
-     - vfull_v 0.16, fosc_mhz 0.66542, vchain_v 0.15, vchain_rail_v 0.14875, vrise_v 0.32444
+     - vfull_v 0.16, fosc_mhz 0.66542, vchain_v 0.15, vchain_rail_v 0.14875, vrise_v 0.32444, run_margin_mv 175.69
    * - cosim
      - ss_cold_lowt
      - rail_mean_v 0.51357, counter_count 51, count_err 0
@@ -461,6 +461,18 @@ weak_drift holds at the locked corners.
    * - lockout_draw
      - fs
      - run_v 0.44999, ivout_na 0.16219
+   * - ldo_dc
+     - tt_cold
+     - vreg_nom_v 0.88641, vreg_min_v 0.88187, vreg_max_v 0.89094, vreg_drop_v 0.88187, line_mv 6.0631, load_mv 4.5473, iq_na 39.916, ioff_na 0.10007, vreg_off_v 0.00032068
+   * - ldo_dc
+     - tt_hot
+     - vreg_nom_v 0.91505, vreg_min_v 0.90861, vreg_max_v 0.92168, vreg_drop_v 0.90861, line_mv 8.5454, load_mv 6.4419, iq_na 61.509, ioff_na 0.55369, vreg_off_v 0.0025112
+   * - ldo_dc
+     - ss_hot
+     - vreg_nom_v 0.95335, vreg_min_v 0.94486, vreg_max_v 0.95991, vreg_drop_v 0.94486, line_mv 11.302, load_mv 8.4859, iq_na 49.919, ioff_na 0.18671, vreg_off_v 0.00095073
+   * - ldo_dc
+     - ff_cold
+     - vreg_nom_v 0.84803, vreg_min_v 0.84283, vreg_max_v 0.85309, vreg_drop_v 0.84283, line_mv 6.2479, load_mv 5.1989, iq_na 50.508, ioff_na 0.29577, vreg_off_v 0.0009119
    * - row iout_typ
      - 
      - missed: 0.507097 uA (at least 1) at ss_cold_lowt; 4 values from 0.5071 to 3.9417, 2 outside
@@ -548,6 +560,27 @@ weak_drift holds at the locked corners.
    * - row lockout_cell_draw
      - 
      - met: 1.63978 nA (at most 2) at ff_hot_low; 6 values from 0.033083 to 1.6398
+   * - row ldo_vreg_low
+     - 
+     - met on the schematic: 0.842827 V (at least 0.81) at ff_cold; 4 values from 0.84283 to 0.94486
+   * - row ldo_vreg_high
+     - 
+     - met on the schematic: 0.959915 V (at most 0.99) at ss_hot; 4 values from 0.85309 to 0.95991
+   * - row ldo_dropout
+     - 
+     - met on the schematic: 0.842827 V (at least 0.81, at most 0.99) at ff_cold; 4 values from 0.84283 to 0.94486
+   * - row ldo_line
+     - 
+     - missed on the schematic: 11.3023 mV (at most 10) at ss_hot; 4 values from 6.0631 to 11.302, 1 outside
+   * - row ldo_load
+     - 
+     - met on the schematic: 8.48586 mV (at most 10) at ss_hot; 4 values from 4.5473 to 8.4859
+   * - row ldo_quiescent
+     - 
+     - met on the schematic: 61.509 nA (at most 100) at tt_hot; 4 values from 39.916 to 61.509
+   * - row ldo_off
+     - 
+     - met on the schematic: 0.55369 nA (at most 2) at tt_hot; 4 values from 0.10007 to 0.55369
 
 .. end of the crossings table
 
@@ -1819,7 +1852,102 @@ with CK low. Each slow swap moves charge through the stages, and the output curr
 swings between +63 and -128 nA; its mean over the whole 60 us level is -0.14 nA, so
 the charge mostly comes back, but the level never settles within the bench's 60 us
 hold and its last two windows differ by 12.7 nA. On schematic leaves with wire-load
-estimates the same level settled (CI run of the clock-chain work). No fix has been
-tried yet: the phases below the ring's start need a parked state that does not wait for
-a clock edge and holds against leakage at 0.2 V, a change of the mux and the clock
-driver that needs its own review. The row stays open in ``signoff/pending``.
+estimates the same level settled (CI run of the clock-chain work). The same deck with
+the hold raised to 200 us settled that level at 67 us, to a mean of -0.012 nA with
+0.039 nA between its last two windows. Fix: a stopped level is held for up to 100 us.
+``weak`` at slow_cold then reads weak_drift 0.039 nA and its worst level -0.117 nA,
+and into 1.5 V is unchanged (``signoff sim`` at slow_cold). A phase state parked below
+the ring's start without waiting for a clock edge would end the slow swap itself; it
+is a change of the mux and the clock driver that would need its own review.
+
+Output LDO
+----------
+
+``kahtra_ldo`` feeds the sensor chip at 0.90 V from the store. It has three parts, each
+its own sheet: the reference ``kahtra_ldo_ref``, the error amplifier with its buffer and
+pass device ``kahtra_ldo_amp``, and the feedback divider ``kahtra_ldo_fb``. The sheets
+are drafted by ``xschem/draft_sheet.tcl`` from the hand-written subcircuits beside them
+(``xschem/*.cir``), which carry the reason for every size, and the LDO's own sheet
+places the three parts. Every part was first designed as a subcircuit in sandbox decks
+at the three locked corners and at tt 0 C and 70 C, ss 70 C and ff 0 C, with the ten tt
+mismatch samples.
+
+The reference is a weak-inversion beta multiplier (M1 2/20 um, M2 eight fingers of it)
+with R1 = 2700 um of rhigh in M2's source and R2 = 5100 um from the joined sources to
+VSS, so VREF at M1's gate is M1's Vgs plus 2 I R2, a threshold term and a PTAT term
+whose size is a ratio of two rhigh resistors and so does not follow the resistor corner.
+A cascode holds M2's drain at M1's, and a kick through a 24 fF MIM from EN starts it and
+is drained once VREF is up. VREF is 0.383 V at tt, 0.362 V at ff 0 C and 0.407 V at
+ss 70 C (-5.5 to +7.1 %), 0.371 to 0.397 V over the samples, 13.5 nA at tt and 23.5 nA
+at fast_hot (sandbox runs). Made flat at tt, VREF falls to about 0.345 V; R2 is kept at
+5100 um for a VREF near 0.38 V with a tilt of +3 % from 0 to 70 C. The resistor corner
+that the locked corners do not pair with the process moves it further: ss 70 C with bcs
+passives reads +13.3 % and ff 0 C with wcs passives -10.5 %. Only a trim removes that.
+
+The divider is seven equal diode-connected pMOS of 4/1 um in their own wells with FB
+three from the bottom (VREG = 2.333 VREF) and MIM units in the same 3:4 split, so that
+the ratio holds in transients. It draws 0.5 nA at tt and 12 nA at fast_hot, which is
+also the bleed for the pass device's off current.
+
+LDO reference: first attempt
+----------------------------
+
+A first reference made only of MOS devices (a beta multiplier on 40 triode nMOS in
+series, an nMOS diode for the threshold term and three stacked pMOS ratio stages for the
+PTAT term) read 0.329 V at tt against 0.450 V, fell at -0.94 mV/K and collapsed to
+0.05 V at ss 70 C, with starts of 600 to 800 us (sandbox runs). Causes: the triode
+resistors follow the threshold, so the unit current ran from 0.8 nA at ss 70 C to 34 nA
+at ff 70 C; the ratio stages added too little PTAT voltage; and about 60 um² of triode
+gate was charged by 1 nA. Fix: the rhigh beta multiplier above.
+
+LDO loop: first and second attempts
+-----------------------------------
+
+The first loop (an ideal 0.450 V reference, a 1:2 divider of two pMOS diodes, a pMOS
+input pair with an nMOS mirror of 0.13 um devices and an adaptive tail) met every target
+at the seven process and temperature points, but over the ten tt samples VREG ran from
+0.733 to 1.028 V and two samples latched with VREG at VIN and 3.9 uA drawn. Cause: the
+minimum-length mirror and buffer devices mismatched enough to take the adaptive tail's
+loop gain to 1. The second loop, joined with the reference, has an nMOS input pair of
+4/2 um, a mirror of 0.3/2 um pMOS units with one unit diode-connected on its output to
+hold the gain there near 6, a pMOS buffer device matched to the mirror driving an nMOS
+diode, the pass gate pulled down by a copy of it against XPD (the pass device over 40),
+whose gm sets the pass gate's pole, and a 10/1 um pass device. Over the samples VREG
+then ran from 0.865 to 0.934 V with no latch, but the gain margin was 2.9 to 5.1 dB at
+VIN 1.5 V, 10 uA and 1 nF (crossover near 1 MHz) against 10 dB, load regulation
+13.2 mV at fast_hot, line regulation 12.0 mV at ss 70 C, the off current 2.24 nA at
+fast_hot, and with EN raised on a charged 2 nF store VREG stalled at 0.65 to 0.68 V at
+slow_cold and tt 0 C and the loop in dropout drained the store at ss 70 C (sandbox
+runs).
+
+LDO loop: third attempt
+-----------------------
+
+The third loop, the one in the tree, keeps the second's structure and moves its poles
+and its off paths. The mirror and buffer units are 0.3/1 um in place of 0.3/2 um, which
+halves the gate load on X and took the gain margin at tt from 3.7 to 13.6 dB; the pass
+device is 5.5/0.5 um in place of 10/1 um, the same drive at a quarter of the gate area,
+so its gate's pole moves up; the buffer's nMOS diode and its mirrors are 0.3/2 um units,
+because at fast_hot with no load the long diode sat at 15 mV and its mirrors ran at two
+to six times their ratio (load regulation 13.2 mV before, 8.9 mV after); a switch at
+XD's source cuts XD's off leak; and an nMOS from FB to VREG, on while EN is low, holds
+FB at VREG while the LDO is off. Without it gate leakage charged FB to about 0.13 V with
+VREG at 0, the divider's capacitors kept that offset after EN rose, and VREG stalled at
+0.65 V. XPD stays at the pass device over 40: at over 20 the gain margin also passed
+but the load regulation worsened.
+
+In the sandbox runs every target is met at the seven process and temperature points and
+over the ten samples but two. The off current is 2.20 nA at fast_hot and 1.5 V against
+2 nA (pass device 0.83 nA, reference 0.20, the buffer's XD with its switch about 0.25,
+the bias, start-up and tail switches 0.1 to 0.16 each). Lengthening the 0.13 um switches
+to 0.5 um doubled it, as the halo length leaks least, and a pass device of 8/0.5 um
+raised it to 2.55 nA. The line regulation is 11.5 mV at ss 70 C with 10 uA, a crossing,
+against 10 mV: 5.6 mV is the reference's own 2.4 mV times 2.33 and the rest the 55 mV of
+headroom at V_IN 1.0 V with VREG at 0.945 V. With EN raised on the 2 nF store VREG is in
+its window 200 us later at every point, but at slow_cold and ss 70 C the store then runs
+down: the start costs about 0.15 nC, leaving V_IN 10 to 15 mV above VREG, where the pass
+device is in triode and XPD reports more than its current, so the buffer draws about
+0.25 uA, rising to microamps as V_IN falls. A clamp alone cannot hold it, since the
+buffer's currents follow the pass current; a dropout detector that cuts the adaptive
+tail is the next step. The store must therefore be well over twice C_LOAD, or EN held
+low until the store is above about 1.1 V.

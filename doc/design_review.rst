@@ -381,15 +381,21 @@ covers it.
        three locked corners while missing at ss 70 C and ff 0 C.
      - Blocks the LDO's VREG row, or lets it pass falsely
      - Taken into the LDO's targets: ± 10 % untrimmed, with tt 0 C and 70 C, ss 70 C
-       and ff 0 C in ``make crossings``.
-     - ``signoff/pending`` item kahtra_ldo
+       and ff 0 C in ``make crossings``. The reference is a threshold term and a PTAT
+       term set by a ratio of two rhigh resistors; VREG reads 0.843 V at ff 0 C and
+       0.960 V at ss 70 C, inside the window. A trim is the next step.
+     - ``ldo_dc`` rows at every corner and over 10 tt samples; ``ldo_dc`` in the
+       crossings table
    * - 43
      - The load step's absolute floor of 0.85 V contradicts the VREG window, and the
        LDO's loop needs a buffered pass gate for a crossover of about 500 kHz at 10 uA.
      - Blocks the load-step row and its fault
      - Taken into the LDO's targets: undershoot at most 35 mV below VREG before the
-       step; the fault removes the part that sets the second pole.
-     - ``signoff/pending`` item kahtra_ldo
+       step; the fault removes the part that sets the second pole. The pass gate is
+       driven by a buffer whose diode-connected pMOS XPD sets that pole; the fault
+       leaves XPD out and the phase margin at tt, 10 uA and 1 nF falls to -85 degrees.
+     - ``ldo_step``, ``ldo_loop``, ldo_phase_margin_fast_load and the fault
+       ``tests/faults/ldo_buffer_left_out.patch``
    * - 44
      - A start of ``kahtra_top`` from an empty store cannot pass at slow_cold or fit in
        CI, a 300 nA quiescent limit exceeds the pump's floor, and ideal current-source
@@ -397,8 +403,8 @@ covers it.
      - Blocks a row and the run-time limit
      - Taken into the plan: ``top_halfcycle`` from a store precharged to 1.0 V at every
        corner, quiescent current at most 100 nA, resistor or MOS loads, the start from
-       empty as a make target.
-     - ``signoff/pending`` items kahtra_ldo and kahtra_top
+       empty as a make target (``make top-coldstart``).
+     - ``top_halfcycle`` rows at every corner; ldo_quiescent; ``ldo_start``
    * - 45
      - The lockout's rise point can lie below the clock chain's start with every row
        met, and a bias on the rail restarts every half-cycle.

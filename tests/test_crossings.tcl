@@ -26,9 +26,10 @@ check working_measure_left_out [expr {![string match "*iout_avg*" $table] && [st
 check both_halfcycle_runs [expr {[regexp -all {\- halfcycle\n} $table] == 2}] $table
 
 # the drawn cells' own benches print a rate and a count of periods
-set table [table [parse "rosc_freq ss_bcs: t_first=1.5e-05, fosc_mhz=0.71\ntmux_pass ss_bcs: osct_periods=3" {rosc_freq tmux_pass}] {rosc_freq ss_bcs tmux_pass ss_bcs}]
+set table [table [parse "rosc_freq ss_bcs: t_first=1.5e-05, fosc_mhz=0.71\ntmux_pass ss_bcs: osct_periods=3\nldo_dc tt_cold: line_mv=7.1" {rosc_freq tmux_pass ldo_dc}] {rosc_freq ss_bcs tmux_pass ss_bcs ldo_dc tt_cold}]
 check rate_kept [expr {[string match "*fosc_mhz 0.71*" $table] && ![string match "*t_first*" $table]}] $table
 check periods_kept [string match "*osct_periods 3*" $table] $table
+check millivolts_kept [string match "*line_mv 7.1*" $table] $table
 
 check garbled_fails [catch {parse "halfcycle tt: iout_ua=1.2, junk here" {halfcycle}}] "a garbled figure was read"
 check missing_markers_fail [catch {replace_table [file join $here cases crossings_output.txt] x}] "a file without markers was written"

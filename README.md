@@ -22,6 +22,10 @@ voltage, where the reversible pump would carry the stored charge back into the r
                            │         └─────────────────────────────────────── VOUT ─────────────────────────────────────┘
                            └─ supplies rosc, lockout, the rail side of tmux, clkgen and the stages
                                                             └─► OSC_T ─► counter (SystemVerilog, VDD_T) ◄─ WIN, RST_N
+
+ VOUT (store) ──► ldo: reference, error amplifier, buffered pMOS pass device, divider ──► VREG (0.90 V, sensor chip)
+                   ▲
+ EN (VIN domain) ──┘
 ```
 
 ## Results
@@ -133,6 +137,8 @@ its curves drawn by `make curves` and `make sweep` and the absolute maximum rati
 | `kahtra_clkgen` | RAIL CK CLK CLKB VSS | Non-overlapping two-phase clock (NAND latch with parallel pMOS pull-ups, each NAND fed by the other, so that it switches from the ring's start) and tapered plate drivers |
 | `kahtra_cp_stage` | IN OUT CLK CLKB VSS | Cross-coupled CMOS pump stage (nMOS 3.5 um, pMOS 8 um, L = 0.5 um) with two 4 pF MIM flying capacitors, pMOS well on OUT |
 | `kahtra_core` | AC1 AC2 VOUT VSS VDD_T TEST_EN TCLK OSC_T | The six blocks wired, four stages in a chain (`spice/kahtra_core.spice`) |
+| `kahtra_ldo` | VIN VREG EN VSS | Output LDO, 0.90 V from the store for the sensor chip: an rhigh beta-multiplier reference (`kahtra_ldo_ref`), an error amplifier with a buffered 10/1 um pMOS pass device (`kahtra_ldo_amp`) and a divider of seven pMOS diodes (`kahtra_ldo_fb`); EN in the VIN domain |
+| `kahtra_top` | AC1 AC2 VOUT VREG EN VSS VDD_T TEST_EN TCLK OSC_T | The core and the LDO on one VOUT (`spice/kahtra_top.spice`) |
 | `kahtra_counter` | clk rst_n win count[15:0] | Self-test counter of oscillator cycles in a tester window (`rtl/kahtra_counter.sv`) |
 
 Leaf cells are xschem schematics under `xschem/`, netlisted into `build/` by `make`.
