@@ -1951,3 +1951,20 @@ device is in triode and XPD reports more than its current, so the buffer draws a
 buffer's currents follow the pass current; a dropout detector that cuts the adaptive
 tail is the next step. The store must therefore be well over twice C_LOAD, or EN held
 low until the store is above about 1.1 V.
+
+Lockout benches on the extracted lockout
+----------------------------------------
+
+With the lockout and the mux extracted, the lockout's own benches lost figures that
+they had on the schematics (``signoff sim`` of ``lockout_dc`` and ``lockout`` at the
+three corners). At slow_cold the operating point of ``lockout_dc`` fails dynamic and
+true gmin stepping and source stepping, falls back to a transient operating point, and
+the sweep into 1.0 V finds no fall of RUN, so lockout_noff_high has no slow_cold
+figure. The ``lockout`` bench stops on "timestep too small" at the rail node at
+fast_hot after its first step, and at slow_cold loses its later measures, so the ramped
+fall point has no figure there. At tt the extracted lockout reads a static N_OFF of
+3.83, 38 to 72 mV of hysteresis, a tap 8.5 % low after the ramp, 2.0 us of response and
+0.103 uW from the rail, against 3.69, 32 to 76 mV, 6.0 %, 1.57 us and 0.103 uW on the
+schematic. The whole-circuit benches, which hold the lockout in the real circuit, run
+at every corner. No fix is tried here: the comparator is to be redesigned on a fixed
+bias (lockout_bias), and these benches are the ones that redesign needs to converge.
