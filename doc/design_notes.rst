@@ -244,10 +244,12 @@ below is written by the script from its run of 2026-12-23 on the tree with every
 cell drawn and extracted, failures included. Against the run before, on schematic
 leaves with wire-load estimates, the output at ss_cold_lowt fell from 0.551 to
 0.507 uA, the ring's start at ss_cold_lowt and ss_bcs rose from 0.26 to 0.27 V, and
-``weak``'s worst level at ss_cold_lowt rose from -12.3 to -3.0 nA and at ss_bcs into
-1.5 V from -15.0 to -0.33 nA. At ss_cold_lowt ``weak`` reads a drift of 12.7 nA
-between a draining level's first and third periods, over the 1 nA that the own row
-weak_drift holds at the locked corners.
+``weak``'s worst level at ss_cold_lowt rose from -12.3 to -0.12 nA and at ss_bcs into
+1.5 V from -15.0 to -0.33 nA. ``weak`` was run again at the four crossings after its
+stopped levels were held for up to 100 us (design notes, "Weak: a slow phase swap
+below the ring's start"), and its lines in the table are from that run; the 60 us hold
+had read a drift of 12.7 nA at ss_cold_lowt. The LDO's ``ldo_dc`` was run at tt 0 C
+and 70 C, ss 70 C and ff 0 C, the crossings that the locked corners do not pair.
 
 .. crossings table, written by bench/crossings.tcl
 
@@ -331,7 +333,7 @@ weak_drift holds at the locked corners.
      - period_ns 409.38, osc_duty_pct 53.108, clk_high_ns 189.79, clkb_high_ns 217.23, clk_duty_pct 46.362, clkb_duty_pct 53.063
    * - weak
      - ss_cold_lowt
-     - iout_min_na -3.0406, level_min_v 0.21, drift_max_na 12.732
+     - iout_min_na -0.11656, level_min_v 0.3, drift_max_na 0.039278
    * - weak
      - ss_cold_lowt vout=1.5
      - iout_min_na -3.1498, level_min_v 0.14, drift_max_na 0.049971
@@ -509,18 +511,24 @@ weak_drift holds at the locked corners.
    * - row clock_duty
      - 
      - met: 46.36168 % (at least 45, at most 55) at ff_wcs; 4 values from 46.362 to 47.821
+   * - row leak_balanced
+     - 
+     - met: 0 stages (at most 0) at ss_cold_lowt; 4 values from 0 to 0
+   * - row leak_settled
+     - 
+     - met: 0.59321 % (at most 1) at ss_bcs; 4 values from 0.00014165 to 0.59321
    * - row weak
      - 
-     - met: -3.0406 nA (at least -20) at ss_cold_lowt; 4 values from -3.0406 to -0.32869
+     - met: -2.47241 nA (at least -20) at ff_wcs; 4 values from -2.4724 to -0.11656
    * - row weak_1v5
      - 
      - met: -3.4192 nA (at least -20) at ff_wcs vout=1.5; 4 values from -3.4192 to -3.1498
    * - row weak_fast
      - 
-     - met: -3.0406 nA (at least -20) at ss_cold_lowt; 4 values from -3.0406 to -0.32869
+     - met: -2.47241 nA (at least -20) at ff_wcs; 4 values from -2.4724 to -0.11656
    * - row weak_drift
      - 
-     - missed: 12.7322 nA (at most 1) at ss_cold_lowt; 4 values from 0.02671 to 12.732, 1 outside
+     - met: 0.0490378 nA (at most 1) at ff_hot_low; 4 values from 0.02671 to 0.049038
    * - row weak_toggles
      - 
      - met: 1 toggles (at most 1) at ss_cold_lowt; 4 values from 1 to 1
@@ -536,12 +544,6 @@ weak_drift holds at the locked corners.
    * - row weak_dead_clock_1v5
      - 
      - met: 0 levels (at most 0) at ss_cold_lowt vout=1.5; 4 values from 0 to 0
-   * - row leak_balanced
-     - 
-     - met: 0 stages (at most 0) at ss_cold_lowt; 4 values from 0 to 0
-   * - row leak_settled
-     - 
-     - met: 0.59321 % (at most 1) at ss_bcs; 4 values from 0.00014165 to 0.59321
    * - row stage_leak
      - 
      - met: 7.05237 nA (at most 10) at ff_hot_low; 6 values from 0.022474 to 7.0524

@@ -192,6 +192,9 @@ fast_hot with the harvester above its range, into 1.5 V and 1.0 V and into a bar
 store, and prints the largest gate, gate-to-bulk and drain-source voltage of any
 transistor (outside CI). `make crossings` runs each block's shortest bench at the
 crossings of the specification's ranges and writes its table into
-`doc/design_notes.rst` (outside CI). `signoff sim signoff/kahtra.toml tmux_gate --corner
-tt --samples 0` runs the mux's gating with its real load and RUN toggling at phases
-that do not line up with the clock.
+`doc/design_notes.rst` (outside CI). `make ldo-curves` draws the LDO's ripple
+rejection and load step at tt, and `make top-coldstart` starts `kahtra_top` from an
+empty 100 pF store with the LDO on 1 nF and 0.2 uA at tt (both outside CI).
+`signoff sim signoff/kahtra.toml tmux_gate --corner tt --samples 0` runs the mux's
+gating with its real load and RUN toggling at phases that do not line up with the
+clock.
