@@ -34,7 +34,7 @@ build/%.spice: xschem/%.sch xschem/%.sym
 build/kahtra_ldo.spice: $(LDO_PARTS:%=xschem/%.sch) $(LDO_PARTS:%=xschem/%.sym)
 
 # magic writes rhigh without nSD and EXTBlock, which the kit's decks need
-build/layout/%.gds: layout/%.tcl layout/resistor_implants.py
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/resistor_implants.py
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 \
 		|| { tail -20 build/layout/$*.log; exit 1; }

@@ -3,11 +3,7 @@ drc off
 units microns
 snap internal
 load kahtra_fbr -silent
-
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
+source layout/draw.tcl
 
 # rectangle in half-local x (u), mirrored by side: -1 is the AC1 half, 1 the AC2 half
 proc shape {side layer u1 y1 u2 y2} {
@@ -15,28 +11,6 @@ proc shape {side layer u1 y1 u2 y2} {
     set x2 [expr {$side * $u2}]
     if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
     rect $layer $x1 $y1 $x2 $y2
-}
-
-proc pin {text layer x1 y1 x2 y2 index} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $text c $layer
-    port make $index
-}
-
-# draws a device once and returns its cell, so that copies can be placed by origin
-proc device {type args} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$type sample {*}$args
-    set cell [instance list celldef sample]
-    select cell sample
-    delete
-    return $cell
-}
-
-proc place {cell name x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent ${x}um ${y}um
-    identify $name
 }
 
 # metals from metal1 up to the top via grown 0.1 um around the cuts

@@ -3,32 +3,11 @@ drc off
 units microns
 snap internal
 load kahtra_lockout -silent
+source layout/draw.tcl
 
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {text layer x1 y1 x2 y2 index} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $text c $layer
-    port make $index
-}
-
-# draws a device once and returns its cell, so that copies can be placed by origin
-proc device {type args} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$type sample guard 0 viasrc 100 viadrn 100 viagate 0 doports 0 {*}$args
-    set cell [instance list celldef sample]
-    select cell sample
-    delete
-    return $cell
-}
-
-proc place {cell name x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent ${x}um ${y}um
-    identify $name
+# the generator's guard ring, contacts and ports are asked for device by device
+proc bare {type args} {
+    return [device $type guard 0 viasrc 100 viadrn 100 viagate 0 doports 0 {*}$args]
 }
 
 # one cut with its pads, from metal n to n+1
@@ -65,7 +44,7 @@ foreach {x1 y1 x2 y2} [list 0 0 $width 1  0 [expr {$height - 1}] $width $height 
 # divider pmos, one strip each in its own well with a tap ring on its bulk
 # D1 at the bottom on VOUT up to D4 at the top on VT; the chain turns at
 # each end, so VT is on the left next to the capacitors
-set diode [device sg13_lv_pmos w 0.15 l 100 nf 1 guard 1 topc 1 botc 1 viasrc 0 viadrn 0]
+set diode [bare sg13_lv_pmos w 0.15 l 100 nf 1 guard 1 topc 1 botc 1 viasrc 0 viadrn 0]
 set xd 53.6
 foreach name {D1 D2 D3 D4} y {3.3 7.5 11.7 15.9} side {-1 1 -1 1} {
     place $diode $name $xd $y
@@ -96,7 +75,7 @@ via 1 [expr {$width - 0.5}] $yd(D4)
 
 # capacitive divider, CT in the lower left corner of a 2 x 2 array:
 # bottom plates on metal5, top plates on topmetal1
-set mim [device cap_cmim w 8 l 8]
+set mim [bare cap_cmim w 8 l 8]
 foreach name {CT CB1 CB2 CB3} x {7 7 19 19} y {25.2 37.2 37.2 25.2} {
     place $mim $name $x $y
 }
@@ -166,10 +145,10 @@ proc gate_down {x net} {
 
 # long nmos, the pair on top with its gates facing away from each other
 set xc 45
-place [device sg13_lv_nmos w 0.3 l 24 nf 1 topc 1 botc 0] MR $xc 28.0
-place [device sg13_lv_nmos w 0.3 l 24 nf 1 topc 0 botc 1] MV $xc 26.8
-place [device sg13_lv_nmos w 0.6 l 20 nf 1 topc 1 botc 0] MT $xc 25.4
-place [device sg13_lv_nmos w 0.3 l 20 nf 1 topc 1 botc 0] M7 $xc 24.0
+place [bare sg13_lv_nmos w 0.3 l 24 nf 1 topc 1 botc 0] MR $xc 28.0
+place [bare sg13_lv_nmos w 0.3 l 24 nf 1 topc 0 botc 1] MV $xc 26.8
+place [bare sg13_lv_nmos w 0.6 l 20 nf 1 topc 1 botc 0] MT $xc 25.4
+place [bare sg13_lv_nmos w 0.3 l 20 nf 1 topc 1 botc 0] M7 $xc 24.0
 
 # their end pads grown outwards to the metal1 area rule
 foreach {half y1 y2} {12.34 27.8 28.01  12.34 26.79 27.0  10.34 23.8 24.01} {
@@ -188,11 +167,11 @@ set m6_x 38.25
 set load_x 47.83
 set ph_x 56.03
 set ps_x 59.15
-place [device sg13_lv_pmos w 0.3 l 1 nf 1 topc 0 botc 1] ST $st_x [expr {$yb + 0.055}]
-place [device sg13_lv_pmos w 2 l 1 nf 4 topc 0 botc 1 conn_gates 1] M6 $m6_x [expr {$yb + 0.905}]
-place [device sg13_lv_pmos w 2 l 1 nf 8 topc 0 botc 1 conn_gates 1] PYX $load_x [expr {$yb + 0.905}]
-place [device sg13_lv_pmos w 6 l 1 nf 2 topc 0 botc 1 conn_gates 1] PH $ph_x [expr {$yb + 2.905}]
-place [device sg13_lv_pmos w 1 l 0.5 nf 1 topc 0 botc 1] PS $ps_x [expr {$yb + 0.405}]
+place [bare sg13_lv_pmos w 0.3 l 1 nf 1 topc 0 botc 1] ST $st_x [expr {$yb + 0.055}]
+place [bare sg13_lv_pmos w 2 l 1 nf 4 topc 0 botc 1 conn_gates 1] M6 $m6_x [expr {$yb + 0.905}]
+place [bare sg13_lv_pmos w 2 l 1 nf 8 topc 0 botc 1 conn_gates 1] PYX $load_x [expr {$yb + 0.905}]
+place [bare sg13_lv_pmos w 6 l 1 nf 2 topc 0 botc 1 conn_gates 1] PH $ph_x [expr {$yb + 2.905}]
+place [bare sg13_lv_pmos w 1 l 0.5 nf 1 topc 0 botc 1] PS $ps_x [expr {$yb + 0.405}]
 
 # pair and tail
 vwire m2 [expr {$xc - 12.19}] 27.8 $track(X)
@@ -259,9 +238,9 @@ gate_down $ps_x RUN
 # output inverters, Z to ZB to RUN
 set n_y 21.0
 foreach name {I1 I2} x {62 65} {
-    place [device sg13_lv_pmos w 2 l 0.5 nf 1 topc 0 botc 1] ${name}P $x [expr {$yb + 0.905}]
+    place [bare sg13_lv_pmos w 2 l 0.5 nf 1 topc 0 botc 1] ${name}P $x [expr {$yb + 0.905}]
     # no generator cuts here: with them the pads come too close to the gate contact
-    place [device sg13_lv_nmos w 0.15 l 0.5 nf 1 topc 1 botc 0 viasrc 0 viadrn 0] ${name}N $x $n_y
+    place [bare sg13_lv_nmos w 0.15 l 0.5 nf 1 topc 1 botc 0 viasrc 0 viadrn 0] ${name}N $x $n_y
     source_up [expr {$x - 0.44}]
     rect m1 [expr {$x - 0.6}] 19.2 [expr {$x - 0.34}] [expr {$n_y - 0.02}]
     rect m1 [expr {$x + 0.34}] [expr {$n_y - 0.55}] [expr {$x + 0.6}] [expr {$n_y - 0.02}]

@@ -3,32 +3,7 @@ drc off
 units microns
 snap internal
 load kahtra_rosc -silent
-
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {text layer x1 y1 x2 y2 index} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $text c $layer
-    port make $index
-}
-
-proc device {type args} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$type sample {*}$args
-    set cell [instance list celldef sample]
-    select cell sample
-    delete
-    return $cell
-}
-
-proc place {cell name x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent ${x}um ${y}um
-    identify $name
-}
+source layout/draw.tcl
 
 proc via2 {x y} {rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]}
 proc via3 {x y} {rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]}
