@@ -6,8 +6,10 @@
 * harvester held at one dc level at a time behind its 500 ohm. The pump is
 * quasi-static at the clock rate, so a level stands for one instant of a slow
 * vibration. The source starts on the first level; the control block below adds
-* each later step, a 1 us ramp, to its pwl once the level before has been judged
-vharv h AC2 pwl 0 0 2u {0.40*vout} 1 {0.40*vout}
+* each later step, a 1 us ramp, to its pwl once the level before has been judged.
+* The first level is reached in 4 us: with 2 us the solver stopped on a timestep
+* too small at the harvester node at tt into 1.5 V, with every leaf extracted
+vharv h AC2 pwl 0 0 4u {0.40*vout} 1 {0.40*vout}
 rharv h AC1 500
 vout VOUT 0 {vout}
 
@@ -49,7 +51,7 @@ compose fractions values 0.40 0.30 0.27 0.24 0.21 0 0.24 0.30 0.36
 let harvester = fractions * vo
 let harvester[5] = 0.14
 let start_level = harvester[0]
-set points = ( 0 0 2u $&start_level )
+set points = ( 0 0 4u $&start_level )
 
 let worst = 1
 let worst_level = 0
@@ -58,7 +60,7 @@ let toggles_max = 0
 let dead_levels = 0
 let level = 0
 let begin = 0
-let settle = 6u
+let settle = 8u
 let check = 1u
 stop when time > $&check
 run

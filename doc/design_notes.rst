@@ -1970,3 +1970,121 @@ fall point has no figure there. At tt the extracted lockout reads a static N_OFF
 schematic. The whole-circuit benches, which hold the lockout in the real circuit, run
 at every corner. No fix is tried here: the comparator is to be redesigned on a fixed
 bias (lockout_bias), and these benches are the ones that redesign needs to converge.
+
+Run times with every leaf drawn and the LDO
+-------------------------------------------
+
+The CI run ``.ci/run`` of this work's tree on a fresh clone with an empty HOME (8
+cores, nothing else running for its first 20 minutes, then two short ``signoff sim``
+runs of ``weak`` decks beside it) took 27 min 38 s wall, and ``time`` gave 159 minutes
+of user CPU for the whole of it. CPU minutes per bench (the sum of its runs' wall times
+in the run folders) and the longest single run, against the clock-chain work's CI run
+and the plan's budget:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Clock-chain CI run
+     - This run
+     - Longest run here (s)
+     - Budget
+   * - ``osc_start``
+     - 54.5
+     - 30.4
+     - 114 (fast_hot)
+     - 30
+   * - ``weak``, with the RUN fault
+     - 43.8
+     - 27.1
+     - 305 (slow_cold, 1.5 V)
+     - 25
+   * - ``halfcycle``
+     - 34.6
+     - 21.3
+     - 215 (fast_hot)
+     - 22
+   * - ``cosim``, with its two faults
+     - 32.6
+     - 30.7
+     - 442 (fast_hot)
+     - 18
+   * - ``model``, with the rhigh fault
+     - 39.7
+     - 19.2
+     - 535 (fast_hot)
+     - 18
+   * - ``coldstart``
+     - 16.0
+     - 9.8
+     - 293 (slow_cold)
+     - 10
+   * - ``lockout`` and ``lockout_dc``
+     - 6.3
+     - 4.4
+     - 47 (slow_cold)
+     - 5
+   * - LDO benches, with the second-pole fault
+     - (new)
+     - 0.4
+     - 4 (slow_cold)
+     - 5
+   * - ``top_halfcycle``
+     - (new)
+     - 7.4
+     - 230 (fast_hot)
+     - 12
+   * - ``clock_duty``, ``leak``, ``flow``, drawn cells' configurations
+     - about 5
+     - 6.5
+     - 81 (flow)
+     - 8 and 15
+   * - Total
+     - 260
+     - 155
+     -
+     - 180, and 20 in reserve
+
+The whole run is within 30 minutes and 200 CPU-minutes, and no single run is over
+15 minutes. The machine ran this CI run about 1.8 times faster than the clock-chain
+work's (the same halfcycle deck took 116 s at tt alone here, against 192 s two at a
+time there), which accounts for most of the fall; the cuts of this work account for
+the rest (``osc_start`` 25 % at slow_cold, the model's own halfcycle beside its block
+runs). The ``model`` figure is its wall time, with the halfcycle's CPU hidden beside
+the block runs, about 5 minutes more at the three corners. ``cosim`` stays over its
+share of the plan. The extracted leaves slowed the ring near its start, so
+``osc_start`` needs a level more in some samples.
+
+Weak: the first ramp, and a dead-clock level at slow_cold
+---------------------------------------------------------
+
+In the first CI run of this work ``weak`` at tt into 1.5 V stopped on "timestep too
+small" at the harvester node 0.24 us after its first ramp, 0 to 0.6 V in 2 us, ended,
+which voided the four 1.5 V rows at tt. A sandbox copy of that run passed the point
+with the first ramp over 4 us, with 1 pF from AC2 to VSS, or with a largest step of
+2 ns. Fix: the first level is reached in 4 us and judged from 8 us, which costs no run
+time and changes no circuit. ``signoff sim`` of ``weak`` at the three corners and both
+outputs then read its worst levels within 0.07 nA of the first CI run's, and at
+tt into 1.5 V -3.86 nA. At slow_cold into 1.0 V the 0.30 V level (rail 0.273 V) now
+runs CK five times while CLK rises twice and CLKB three times, a dead-clock level,
+where the first CI run had RUN low and the clock stopped there. The lockout's rise
+lies about 4 mV above the clock driver's start at slow_cold (run_margin, 4.4 mV), so
+at that rail RUN can rise or stay low with the history of the run, and when it rises
+CK runs where the driver barely switches. The row is right to catch it; it stays open
+with run_margin until the lockout's redesign raises its rise point.
+
+Top halfcycle: VREG at rest at slow_cold
+----------------------------------------
+
+In the first CI run of this work ``top_halfcycle`` read VREG at 0.2 mV at slow_cold,
+against the 0.81 V of its window. The whole circuit's operating point at slow_cold
+fails gmin and source stepping and is found by ngspice's transient fallback (as
+``halfcycle``'s is, harmlessly, with V_OUT on a source), which kept no ``.ic`` on VREG,
+so VREG and the LDO started from zero, and the LDO needs about 160 us at slow_cold to
+charge its 1 nF from EN. Raising EN 1 us into the run alone did not help. Fix: the store
+and VREG are held at 1.0 and 0.9 V by sources through switches that open at 1 us, and
+EN rises then, so the start does not rest on the operating point. ``signoff sim`` then
+read 12.2 pC and VREG 0.8925 to 0.8975 V at slow_cold and 38.9 pC and 0.8925 to
+0.8975 V at tt. The LDO's reference starts on EN's or V_IN's rise alone; a reference
+stopped by a disturbance while both stay high does not restart, which a start-up that
+senses the rest state, not the edge, would mend.

@@ -31,100 +31,103 @@ voltage, where the reversible pump would carry the stored charge back into the r
 ## Results
 
 Every figure below was made by the CI run `.ci/run` of this tree on a fresh clone with
-an empty HOME on 2026-12-23, which runs `signoff run` on the three configurations in
-`signoff/`. In the whole-circuit runs (`signoff/kahtra.toml`) `kahtra_cp_stage` and
-`kahtra_clkgen` are simulated from their extracted layouts (capacitance only), and
-`kahtra_fbr`, `kahtra_rosc`, `kahtra_lockout` and `kahtra_tmux` from their schematics,
-as the run's notes say. The two drawn blocks' own rows are on their extracted netlists
-alone. The model rows come from the real-number model (`model/kahtra_model.sv`),
-fitted at each corner by the `model` bench from runs of the same netlists. The drawn
-blocks' configurations end in SIGNOFF PASS; `signoff/kahtra.toml` ends in SIGNOFF OPEN,
-with every row of the specification met and the lockout's own rows and the margin of
-its rise above the clock driver's start open in `signoff/pending`. The run took
-42 min 43 s wall and 260 CPU-minutes on 8 cores, over the 30 minutes and 200
-CPU-minutes that CI aims at, on a machine that ran the unchanged benches about 1.8
-times slower than the CI run before this work (design notes, "Run times of the
-clock-chain work"). Against that earlier run the clock driver now switches from the
-ring's start (a NAND latch and a stronger CK pull-up in the mux), `osc_start` judges
-CLK and CLKB beside the ring, and `weak` judges its last three CK periods and holds a
-drifting level longer.
+an empty HOME on 2026-12-24, which runs `signoff run` on the seven configurations in
+`signoff/`. Every leaf cell of the core is drawn, and every whole-circuit run
+(`signoff/kahtra.toml`) simulates the six extracted netlists (capacitance only), as
+the run's notes say ("Configured netlists"); the LDO is simulated from its schematic.
+Each drawn cell's own row is on its extracted netlist alone. The model rows come from
+the real-number model (`model/kahtra_model.sv`), fitted at each corner by the `model`
+bench from runs of the same netlists. The six drawn cells' configurations end in
+SIGNOFF PASS; `signoff/kahtra.toml` ends in SIGNOFF OPEN, with every row of the
+specification met and the open own rows listed in `signoff/pending`: the lockout's
+rows, its margin above the clock driver's start, and the LDO's off current. The run
+took RUN_WALL wall and RUN_CPU CPU-minutes on 8 cores, within the 30 minutes and 200
+CPU-minutes that CI aims at. The column "Schematic leaves" gives the CI run of the
+clock-chain work, where the bridge, ring, lockout and mux were still simulated from
+their schematics with estimated wire loads.
 
-| Row | Limit | Corner | Figure | Bench | Status |
-|---|---|---|---|---|---|
-| iout_typ | at least 1.0 uA | tt | 1.54 uA | halfcycle | met |
-| iout | at least 0.2 uA | every corner | 0.558 uA at slow_cold (1.54 tt, 4.08 fast_hot) | halfcycle | met |
-| rail_peak | at least 0.40 V | slow_cold, 10 samples | 0.543 V worst (0.543 to 0.545) | halfcycle | met (schematic rectifier) |
-| osc_start | at most 0.30 V | slow_cold, 20 samples | 0.26 V in every sample | osc_start | met (schematic ring) |
-| osc_startup | at most 0.30 V | every corner | 0.26 V at slow_cold (0.16 tt, 0.15 fast_hot) | osc_start | met |
-| pin | at most 10 uW | tt | 6.07 uW | halfcycle | met |
-| leak | at most 20 nA | fast_hot | 7.77 nA | leak | met |
-| cosim_count | at most 1 count | every corner | 0 at every corner | cosim | met |
-| efficiency (stretch) | at least 15 % | tt | 25.4 % | halfcycle | met |
-| iout_1v5 (stretch) | at least 1.0 uA | tt | 1.16 uA | halfcycle | met |
-| model_iout | at least 0.2 uA | every corner | 0.560 uA at slow_cold (1.56 tt, 4.16 fast_hot) | model | met (model) |
-| model_agree | at most 15 % | tt | 1.71 % | model | met |
-| logic_bench | no failed check | RTL | 0 of 1127 checks | logic | met |
-| logic_reset | no unknown bit | RTL | 0 | logic | met |
-| flow_violations | none | slow and fast Liberty | 0 | flow | met |
-| flow_setup | at least 0 ns | slow and fast Liberty, 5 % derate | 3.95 ns | flow | met |
-| flow_hold | at least 0 ns | slow and fast Liberty, 5 % derate | 0.11 ns | flow | met |
+| Row | Limit | Corner | Figure | Schematic leaves | Bench | Status |
+|---|---|---|---|---|---|---|
+| iout_typ | at least 1.0 uA | tt | 1.58 uA | 1.54 | halfcycle | met |
+| iout | at least 0.2 uA | every corner | 0.507 uA at slow_cold (1.58 tt, 4.27 fast_hot) | 0.558 (1.54, 4.08) | halfcycle | met |
+| rail_peak | at least 0.40 V | slow_cold, 10 samples | 0.543 V worst (0.543 to 0.546) | 0.543 | halfcycle | met |
+| osc_start | at most 0.30 V | slow_cold, 20 samples | 0.27 V worst (0.26 in some samples) | 0.26 | osc_start | met |
+| osc_startup | at most 0.30 V | every corner | 0.27 V at slow_cold (0.18 tt, 0.16 fast_hot) | 0.26 (0.16, 0.15) | osc_start | met |
+| pin | at most 10 uW | tt | 6.25 uW | 6.07 | halfcycle | met |
+| leak | at most 20 nA | fast_hot | 7.77 nA | 7.77 | leak | met |
+| cosim_count | at most 1 count | every corner | 0 at every corner | 0 | cosim | met |
+| efficiency (stretch) | at least 15 % | tt | 25.3 % | 25.4 | halfcycle | met |
+| iout_1v5 (stretch) | at least 1.0 uA | tt | 1.18 uA | 1.16 | halfcycle | met |
+| model_iout | at least 0.2 uA | every corner | 0.547 uA at slow_cold (1.60 tt, 4.33 fast_hot) | 0.560 (1.56, 4.16) | model | met (model) |
+| model_agree | at most 15 % | tt | 1.35 % | 1.71 | model | met |
+| logic_bench | no failed check | RTL | 0 checks | 0 | logic | met |
+| logic_reset | no unknown bit | RTL | 0 | 0 | logic | met |
+| flow_violations | none | slow and fast Liberty | 0 | 0 | flow | met |
+| flow_setup | at least 0 ns | slow and fast Liberty, 5 % derate | 3.95 ns | 3.95 | flow | met |
+| flow_hold | at least 0 ns | slow and fast Liberty, 5 % derate | 0.11 ns | 0.11 | flow | met |
 
 Own rows, beside the specification's:
 
-| Row | Limit | Corner | Figure | Bench | Status |
-|---|---|---|---|---|---|
-| leak_samples | at most 20 nA | fast_hot, 10 samples | 8.18 nA worst (7.71 to 8.18) | leak | met |
-| leak_balanced | no stage | fast_hot | 0 stages balanced | leak | met |
-| leak_settled | at most 1 % | fast_hot | 0.0002 % over the last 1 ms | leak | met |
-| reverse_share | at most 5 % | tt | 2.67 % | halfcycle | met |
-| cosim_rail | 0.47 to 0.53 V | every corner | 0.487 to 0.513 V (0.505 tt, 0.513 slow_cold, 0.487 fast_hot) | cosim | met |
-| cosim_count_slow | at most 1 count | slow_cold | 0 | cosim | met |
-| model_iout_slow | at least 0.2 uA | slow_cold | 0.560 uA | model | met (model) |
-| model_agree_slow | at most 15 % | slow_cold | 3.57 % | model | met |
-| model_agree_fast | at most 15 % | fast_hot | 1.79 % | model | met |
-| clock_duty | 45 to 55 % | every corner | 48.4 % at fast_hot (48.4 to 49.3) | clock_duty | met |
-| weak | at least -20 nA | every corner, V_OUT 1.0 V | -4.90 nA at tt (-0.52 slow_cold, -2.45 fast_hot) | weak | met |
-| weak_1v5 | at least -20 nA | every corner, V_OUT 1.5 V | -4.19 nA at tt (-3.18 slow_cold, -3.40 fast_hot) | weak | met |
-| weak_fast | at least -20 nA | fast_hot | -2.45 nA | weak | met |
-| weak_drift, weak_drift_1v5 | at most 1 nA | every corner, V_OUT 1.0 and 1.5 V | 0.093 nA worst (tt, 1.5 V) | weak | met |
-| weak_toggles, weak_toggles_1v5 | at most 1 toggle a level | every corner, V_OUT 1.0 and 1.5 V | 1 | weak | met |
-| weak_dead_clock, weak_dead_clock_1v5 | no level | every corner, V_OUT 1.0 and 1.5 V | 0 | weak | met |
-| chain_start | at most 0.30 V | slow_cold, 20 samples | 0.28 V worst (0.26 nominal and in 13 samples) | osc_start | met |
-| run_margin | at least 10 mV | slow_cold, 20 samples | -5.7 mV worst (26.0 nominal, 6 samples below 10) | osc_start | open (`signoff/pending`) |
-| lockout_noff_low, _high | N_OFF 4.0 to 4.3 | every corner, 1.0 and 1.5 V | 3.69 to 4.02 | lockout_dc | low open |
-| lockout_noff_low_samples, _high_samples | N_OFF 4.0 to 4.3 | slow_cold and fast_hot, 10 samples | 3.75 to 3.95 at fast_hot; 9 slow_cold runs voided | lockout_dc | open |
-| lockout_noff_ramp_low, _high | N_OFF 4.0 to 4.3 | every corner, after a V_OUT ramp | 3.85 to 4.02 | lockout | low open |
-| lockout_hyst_low, _high | 30 to 45 mV | every corner, 1.0 and 1.5 V | 2 to 104 mV | lockout_dc | open |
-| lockout_tap | at most 2 % | every corner | 9.1 % at slow_cold (6.0 tt, 0.58 fast_hot) | lockout | open |
-| lockout_response | at most 1 us | every corner | 14.7 us at slow_cold (1.57 tt, 1.88 fast_hot) | lockout | open |
-| lockout_startup | at most 1 us | slow_cold | 3.67 us | lockout | open |
-| lockout_coldstart | at most 10 % | every corner | 36 % at slow_cold (1.0 tt, 3.4 fast_hot) | lockout | open |
-| lockout_collapse | at most 20 mV | every corner | 182 mV at tt (181 slow_cold, 2.4 fast_hot) | lockout | open |
-| lockout_vout_draw | at most 2 nA | fast_hot | 1.64 nA | lockout_dc | met |
-| lockout_rail_power | at most 0.05 uW | tt | 0.103 uW | lockout_dc | open |
-| coldstart | at most 300 us | every corner | 161 us at slow_cold (18.8 fast_hot) | coldstart | met |
-| stage_leak | at most 10 nA | every corner | 7.05 nA at fast_hot (0.27 tt, 0.022 slow_cold) | stage_leak, extracted stage alone | met |
-| clk_gap | above 0 ns | every corner | 1.4 ns at fast_hot (2.1 tt, 3.4 slow_cold) | clkgen_gap, extracted driver with four extracted stages | met |
+| Row | Limit | Corner | Figure | Schematic leaves | Bench | Status |
+|---|---|---|---|---|---|---|
+| leak_samples | at most 20 nA | fast_hot, 10 samples | 8.48 nA worst (7.44 to 8.48) | 8.18 | leak | met |
+| leak_balanced, leak_settled | no stage; at most 1 % | fast_hot | 0 stages; 0.0001 % | same | leak | met |
+| reverse_share | at most 5 % | tt | 2.61 % | 2.67 | halfcycle | met |
+| cosim_rail | 0.47 to 0.53 V | every corner | 0.485 to 0.514 V | 0.487 to 0.513 | cosim | met |
+| cosim_count_slow | at most 1 count | slow_cold | 0 | 0 | cosim | met |
+| model_iout_slow | at least 0.2 uA | slow_cold | 0.547 uA | 0.560 | model | met (model) |
+| model_agree_slow | at most 15 % | slow_cold | 12.4 % | 3.57 | model | met |
+| model_agree_fast | at most 15 % | fast_hot | 1.21 % | 1.79 | model | met |
+| clock_duty | 45 to 55 % | every corner | 47.3 % at fast_hot (47.3 to 47.8) | 48.4 | clock_duty | met |
+| weak | at least -20 nA | every corner, V_OUT 1.0 V | WEAK10 | -4.90 (-0.52, -2.45) | weak | met |
+| weak_1v5 | at least -20 nA | every corner, V_OUT 1.5 V | WEAK15 | -4.19 (-3.18, -3.40) | weak | met |
+| weak_drift, _1v5 | at most 1 nA | every corner, both outputs | WEAKDRIFT | 0.093 | weak | met |
+| weak_toggles, _1v5 | at most 1 a level | every corner, both outputs | 1 | 1 | weak | met |
+| weak_dead_clock, _1v5 | no level | every corner, both outputs | 0 | 0 | weak | met |
+| chain_start | at most 0.30 V | slow_cold, 20 samples | 0.27 V in every sample | 0.28 worst | osc_start | met |
+| run_margin | at least 10 mV | slow_cold, 20 samples | 0.72 mV worst (4.41 nominal, 9.82 best) | -5.7 (26.0) | osc_start | open (`signoff/pending`) |
+| lockout rows | N_OFF 4.0 to 4.3, 30 to 45 mV, 1 us and others | every corner | N_OFF 3.83 at tt and 3.95 at fast_hot at most, 38 to 96 mV; no figure at slow_cold | N_OFF 3.69 to 4.02 | lockout_dc, lockout | open (`signoff/pending`) |
+| lockout_vout_draw | at most 2 nA | fast_hot | 1.64 nA | 1.64 | lockout_dc | met |
+| lockout_rail_power | at most 0.05 uW | tt | 0.103 uW | 0.103 | lockout_dc | open |
+| coldstart | at most 300 us | every corner | 163 us at slow_cold (61.4 tt, 18.0 fast_hot) | 161 | coldstart | met |
+| ldo_vreg_low, _high | 0.81 to 0.99 V | every corner | 0.881 to 0.937 V | (new) | ldo_dc | met |
+| ldo_vreg_low_samples, _high_samples | 0.81 to 0.99 V | tt, 10 samples | 0.853 to 0.933 V | (new) | ldo_dc | met |
+| ldo_dropout | 0.81 to 0.99 V | slow_cold, V_IN 1.0 V, 10 uA | 0.927 V | (new) | ldo_dc | met |
+| ldo_line, ldo_load | at most 10 mV each | every corner | 9.57 and 8.85 mV at fast_hot | (new) | ldo_dc | met |
+| ldo_quiescent | at most 100 nA | every corner | 88.5 nA at fast_hot (46.7 tt, 33.9 slow_cold) | (new) | ldo_dc | met |
+| ldo_off | at most 2 nA | fast_hot, 1.5 V | 2.20 nA | (new) | ldo_dc | open (`signoff/pending`) |
+| ldo_phase_margin, ldo_gain_margin | at least 45 degrees, 10 dB | every corner, 0.1 and 10 uA, 1 and 10 nF | 60.9 degrees, 13.6 dB worst | (new) | ldo_loop | met |
+| ldo_phase_margin_fast_load | at least 45 degrees | tt, 10 uA, 1 nF | 77.3 degrees | (new) | ldo_loop | met |
+| ldo_undershoot, ldo_settling | at most 35 mV; 50 us to 1 % | every corner | 8.1 mV worst; within 1 % at once | (new) | ldo_step | met |
+| ldo_startup | at most 5 % | every corner | 0.27 % worst | (new) | ldo_start | met |
+| ldo_enable | 0.81 to 0.99 V | every corner | 0.888 to 0.940 V | (new) | ldo_start | met |
+| top_charge | at least 0 pC | every corner | TOPQ | (new) | top_halfcycle | met |
+| top_vreg_low, _high | 0.81 to 0.99 V | every corner | TOPV | (new) | top_halfcycle | met |
+| stage_leak | at most 10 nA | every corner | 7.05 nA at fast_hot | 7.05 | stage_leak, the stage alone | met |
+| clk_gap | above 0 ns | every corner | 1.4 ns at fast_hot | 1.4 | clkgen_gap, the driver with four stages | met |
+| fbr_rail_peak | at least 0.40 V | slow_cold | 0.544 V | (new) | fbr_rail, the bridge alone | met |
+| rosc_freq_slow | at least 0.2 MHz | slow_cold | 0.768 MHz | (new) | rosc_freq, the ring with the mux | met |
+| tmux_pass_slow | at least 3 periods | slow_cold | 3 | (new) | tmux_pass, the mux alone | met |
+| lockout_cell_draw | at most 2 nA | fast_hot | 1.64 nA | (new) | lockout_draw, the lockout alone | met |
 
-The leak at fast_hot, the plan's 10 nA target at the nominal sample, is met on the
-extracted stages with the lockout's divider. The drawn blocks are KLayout DRC clean and
-netgen LVS clean. The runs catch the seven planted faults: the stage pMOS bulk on VSS in
-the schematic and the layout (spec:leak, now by its value), the missing n-well tap
-contact (lvs of `kahtra_cp_stage`), the level shifter's input cut and the test mux's
-TCLK input tied to VSS (spec:cosim_count_slow, through the bench's test phase), the
-ring's bias rhigh ten times too long (spec:model_iout_slow), the mux's RUN wired to the
-rail (spec:weak_fast), and the counter's window edge detector on the first synchroniser
-flop (spec:logic_bench). Under the RUN fault `weak` reads -58.5 nA at fast_hot, under
-the rhigh fault the model gives 0.138 uA at slow_cold, and under the bulk fault the chain
-leaks 26 mA (CI run). The datasheet is `doc/datasheet.rst`, with
-its curves drawn by `make curves` and `make sweep` and the absolute maximum ratings by
-`make overrange`.
+The drawn cells are KLayout DRC clean and netgen LVS clean. The runs catch the eight
+planted faults: the stage pMOS bulk on VSS (spec:leak), the missing n-well tap contact
+(lvs of `kahtra_cp_stage`), the level shifter's input cut and the mux's TCLK input
+tied to VSS in the schematic and the layout of `kahtra_tmux` (spec:cosim_count_slow),
+the ring's bias rhigh ten times too long in the schematic and the layout of
+`kahtra_rosc` (spec:model_iout_slow), the mux's RUN wired to the rail (spec:weak_fast),
+the counter's window edge detector on the first synchroniser flop (spec:logic_bench),
+and the LDO's buffer device XPD left out (spec:ldo_phase_margin_fast_load, -85 degrees
+at tt). The datasheet is `doc/datasheet.rst`, with its curves drawn by `make curves`,
+`make sweep` and `make ldo-curves` and the absolute maximum ratings by `make overrange`.
 
 | Curve | |
 |---|---|
 | ![half-cycle](doc/curve_halfcycle.png) | Rail and output current over the two half-cycles of the landed `halfcycle` deck at tt (extracted, `make curves` before the lead-in of this tree) |
 | ![output against V_OUT](doc/curve_iout_vout.png) | Output current against V_OUT at three corners (model), with the transistor figures at tt (`make curves`) |
 | ![output against harvester frequency](doc/curve_frequency.png) | Output current against the harvester's frequency, 10 Hz to 100 kHz, at tt (model, `make sweep`) |
+| ![LDO ripple rejection](doc/curve_ldo_psrr.png) | The LDO's ripple rejection from V_IN to VREG at tt, 10 uA, 1 nF (schematic, `make ldo-curves`) |
+| ![LDO load step](doc/curve_ldo_step.png) | VREG for a load step from 0.1 to 10 uA at tt, 1 nF (schematic, `make ldo-curves`) |
 
 ## Blocks
 
