@@ -13,15 +13,14 @@ pump never carries the stored charge back into the rail in weak motion. A test m
 passes a tester clock in place of the ring, and a self-test counter in the 1.2 V test
 domain counts the ring's cycles in a window set by the tester.
 
-Every figure below names its source: the transistor netlist with ``kahtra_cp_stage``
-and ``kahtra_clkgen`` extracted from their layouts and the other blocks from their
-schematics (written "extracted" below, as the whole-circuit runs use both), a schematic
-alone, or the real-number model. Runs are the CI run of ``.ci/run`` on a fresh clone
-(``signoff run`` on the three configurations in ``signoff/``), ``make curves``
-(``doc/plots.tcl``), ``make sweep`` and ``make overrange``, all of 2026-12-23, and the
-lockout cell's own runs recorded in the design notes. "CI run" is the CI run of the
-clock-chain work, the latest, where no other run is named; ``make curves``, ``make
-sweep`` and ``make overrange`` were not rerun for it.
+Every figure below names its source: the transistor netlist with every leaf cell of
+the core extracted from its layout (written "extracted" below), the LDO's schematic, a
+schematic alone, or the real-number model. Runs are the CI run of ``.ci/run`` on a fresh
+clone (``signoff run`` on the seven configurations in ``signoff/``) of 2026-12-24,
+``make ldo-curves`` of the same day, and ``make curves`` (``doc/plots.tcl``), ``make
+sweep`` and ``make overrange`` of 2026-12-23, which ran on schematic leaves and were
+not rerun for the drawn ones. "CI run" is the CI run of 2026-12-24 where no other run
+is named.
 
 Block diagram
 -------------
@@ -186,82 +185,82 @@ unless stated.
      - Run
    * - Output current into 1.0 V
      - tt
-     - 1.54 uA (at least 1.0)
+     - 1.58 uA (at least 1.0)
      - extracted
      - CI
    * - Output current into 1.0 V
      - slow_cold / fast_hot
-     - 0.558 / 4.08 uA (at least 0.2)
+     - 0.507 / 4.27 uA (at least 0.2)
      - extracted
      - CI
    * - Output current into 1.5 V
      - tt
-     - 1.16 uA
+     - 1.18 uA
      - extracted
      - CI
    * - Power from the harvester
      - tt
-     - 6.07 uW (at most 10)
+     - 6.25 uW (at most 10)
      - extracted
      - CI
    * - Efficiency, output over input power
      - tt
-     - 25.4 %
+     - 25.3 %
      - extracted
      - CI
    * - Charge returned from V_OUT, share of the charge delivered
      - tt
-     - 2.67 %
+     - 2.61 %
      - extracted
      - CI
    * - Rail peak at 0.55 V amplitude, 10 mismatch samples
      - slow_cold
      - 0.543 V worst (at least 0.40)
-     - schematic rectifier
+     - extracted
      - CI
    * - Ring start, lowest DC rail for full swing, 20 mismatch samples
      - slow_cold
-     - 0.26 V in every sample, at 0.056 to 0.062 MHz (at most 0.30)
-     - schematic ring, extracted loads
+     - 0.27 V worst, 0.26 V in 6 samples, at 0.050 to 0.068 MHz (at most 0.30)
+     - extracted
      - CI
    * - Ring start, every corner, with the ring's rate there
      - tt / slow_cold / fast_hot
-     - 0.16 / 0.26 / 0.15 V, at 0.062 / 0.059 / 0.74 MHz (at most 0.30 V)
-     - schematic ring, extracted loads
+     - 0.18 / 0.27 / 0.16 V, at 0.084 / 0.065 / 0.74 MHz (at most 0.30 V)
+     - extracted
      - CI
    * - Reverse leakage from 1.0 V, harvester at rest
      - fast_hot
-     - 7.77 nA (at most 20); 8.18 nA worst of 10 mismatch samples
+     - 7.77 nA (at most 20); 8.48 nA worst of 10 mismatch samples
      - extracted
      - CI
    * - Reverse current in weak motion into 1.0 V, most negative level
      - tt / slow_cold / fast_hot
-     - -4.90 / -0.52 / -2.45 nA (at least -20)
+     - -4.95 / -0.054 / -2.43 nA (at least -20)
      - extracted
      - CI
    * - Reverse current in weak motion into 1.5 V, most negative level
      - tt / slow_cold / fast_hot
-     - -4.19 / -3.18 / -3.40 nA (at least -20)
+     - -3.86 / -3.16 / -3.40 nA (at least -20)
      - extracted
      - CI
    * - Cold start, empty 100 pF to 1.0 V
      - tt / slow_cold / fast_hot
-     - 61.8 / 162 / 18.7 us (at most 300)
+     - 61.4 / 163 / 18.0 us (at most 300)
      - extracted
      - CI
    * - Lockout fall point, V_OUT over the rail where RUN falls (N_OFF), at 1.0 V
      - tt / slow_cold / fast_hot
-     - 3.75 / 4.03 / 3.87 (at most 4.3)
-     - schematic lockout
+     - 3.80 / 4.15 / 3.90 (at most 4.3)
+     - extracted
      - CI (``model`` bench)
    * - CLK's duty at half the rail
      - tt / slow_cold / fast_hot
-     - 49.3 / 49.2 / 48.4 % (45 to 55)
+     - 47.4 / 47.8 / 47.3 % (45 to 55)
      - extracted driver and stages
      - CI
    * - Non-overlap gap of CLK and CLKB at half the rail
      - tt / slow_cold / fast_hot
-     - 2.60 / 6.50 / 1.32 ns
+     - 2.1 / 3.4 / 1.4 ns
      - extracted driver and stages
      - CI
    * - Self-test count error at a 0.5 V rail
@@ -271,12 +270,12 @@ unless stated.
      - CI
    * - Model output at 100 Hz into 1.0 V
      - tt / slow_cold / fast_hot
-     - 1.56 / 0.560 / 4.16 uA (at least 0.2)
+     - 1.60 / 0.547 / 4.33 uA (at least 0.2)
      - model
      - CI
    * - Model against transistors, 20 kHz half-cycle
      - tt / slow_cold / fast_hot
-     - 1.71 / 3.57 / 1.79 % (at most 15)
+     - 1.35 / 12.4 / 1.21 % (at most 15)
      - model and extracted
      - CI
 
@@ -455,45 +454,45 @@ chain of the leakage figure.
      - slow_cold
      - fast_hot
    * - Static fall point N_OFF (V_OUT over the rail), 1.0 / 1.5 V (4.0 to 4.3)
-     - 3.69 / 3.81
-     - 4.02 / 3.75
-     - 3.83 / 3.93
+     - 3.83 / 3.83
+     - none / 3.79
+     - 3.86 / 3.95
    * - Static rise point, 1.0 / 1.5 V
-     - 0.303 / 0.470 V
-     - 0.251 / 0.452 V
-     - 0.329 / 0.486 V
+     - 0.299 / 0.464 V
+     - none / 0.448 V
+     - 0.321 / 0.476 V
    * - Static hysteresis, 1.0 / 1.5 V (30 to 45 mV)
-     - 32 / 76 mV
-     - 2 / 52 mV
-     - 68 / 104 mV
-   * - N_OFF 200 us after a 100 us V_OUT ramp, 1.0 / 1.5 V (4.0 to 4.3)
-     - 3.91 / 3.85
-     - 3.85 / 4.02
-     - 3.86 / 3.96
+     - 38 / 72 mV
+     - none / 52 mV
+     - 62 / 96 mV
+   * - N_OFF 200 us after a 100 us V_OUT ramp, both outputs (4.0 to 4.3)
+     - 3.87 to 4.04
+     - 4.07 to 4.11, run voided
+     - 3.89, run voided
    * - Tap's error after that ramp (at most 2 %)
-     - 6.0 %
-     - 9.1 %
-     - 0.58 %
+     - 8.5 %
+     - 11.4 %, run voided
+     - 1.2 %, run voided
    * - Lag at a 100 Hz tone's slope against a tenth of it
-     - 1.1 mV
+     - 1.5 mV
      - 4.1 mV
-     - -2.2 mV
+     - -2.0 mV
    * - RUN after a rail step 0.36 to 0.20 V and back, the slower (at most 1 us)
-     - 1.57 us
-     - 14.7 us
-     - 1.88 us
+     - 2.03 us
+     - 20.2 us
+     - 1.37 us
    * - RUN's rise after a rail step from 0 to 0.40 V (at most 1 us at slow_cold)
-     - 0.66 us
-     - 3.67 us
-     - 0.39 us
+     - 0.68 us
+     - no rise within 15 us
+     - 0.42 us
    * - RUN's shortfall below a rail ramped from 0, V_OUT at 0 (at most 10 %)
-     - 1.0 %
-     - 36 %
+     - 1.4 %
+     - 46 %
      - 3.4 %
    * - RUN on a rail collapsing through 0.18 to 0.05 V (at most 20 mV)
-     - 182 mV
-     - 181 mV
-     - 2.4 mV
+     - 186 mV
+     - 190 mV
+     - 0.8 mV
    * - Current from VOUT at 1.5 V (at most 2 nA at fast_hot)
      - 0.33 nA
      - 0.033 nA
@@ -505,14 +504,15 @@ chain of the leakage figure.
 
 The figures are those of ``lockout_dc`` (an ideal rail swept in 2 mV steps) and
 ``lockout`` (a rail behind 500 ohm with the bridge's reservoir, ramped at a 100 Hz
-tone's slope of 0.35 mV/us or stepped), the schematic lockout alone with the mux as
-RUN's load (CI run). The lockout is the landed one, whose comparator is biased from
+tone's slope of 0.35 mV/us or stepped), the extracted lockout alone with the extracted
+mux as RUN's load (CI run). At slow_cold the operating point of ``lockout_dc`` fails
+and its sweep into 1.0 V finds no fall, and the ``lockout`` runs at slow_cold and
+fast_hot lose their start-up measure, which voids their other figures in sign-off;
+the figures of those runs are given as they printed. The lockout is the landed one, whose comparator is biased from
 its tap: its speed, hysteresis and rail draw follow V_OUT and the corner, and most of
 its own rows are open in ``signoff/pending`` (design notes, "Lockout: a fixed bias not
-reached"). Over 10 mismatch samples the static fall point at fast_hot lies at N_OFF
-3.75 to 3.95; at slow_cold 9 of 10 samples give no figure, because the upward DC sweep
-at V_OUT 1.0 V stops converging (gmin and source stepping fail) and finds no rise, so
-the run is voided, although their falls (N_OFF 4.05 in the first sample) were found. With an empty storage capacitor the tap is near 0 V and a pull-up on the tap
+reached"). At slow_cold none of the 10 mismatch samples gives a figure, because the DC sweep
+at V_OUT 1.0 V stops converging (gmin and source stepping fail) and finds no fall. With an empty storage capacitor the tap is near 0 V and a pull-up on the tap
 holds RUN high from the ring's start.
 
 The output current over a half-cycle, before this work (CI run of 2026-12-23 into
@@ -544,6 +544,11 @@ and fast_hot), extracted clock driver and stages:
      - 3.286 uA
      - 3.287 uA
 
+With every leaf cell drawn and extracted (CI run of 2026-12-24) the output is 1.581,
+0.507 and 4.268 uA into 1.0 V at tt, slow_cold and fast_hot, and 1.182 uA into 1.5 V at
+tt: the drawn ring runs 8 % slower at slow_cold than its schematic with the wire-load
+estimates, and the drawn bridge and mux load the rail less at tt and fast_hot.
+
 The ``weak`` bench steps a steady harvester level, in one transient, from a pumping
 level down through the reversal band to below the ring's start and back up (levels of
 0.40, 0.30, 0.27, 0.24 and 0.21 times V_OUT, 0.14 V, then 0.24, 0.30 and 0.36 times
@@ -561,35 +566,38 @@ corner:
      - Into 1.5 V
      - Largest count of RUN toggles at a level
    * - tt
-     - -4.90 nA at the 0.14 V level
-     - -4.19 nA at the 0.14 V level
+     - -4.95 nA at the 0.14 V level
+     - -3.86 nA at the 0.14 V level
      - 1 and 1
    * - slow_cold
-     - -0.52 nA at the 0.14 V level
-     - -3.18 nA at the 0.14 V level
+     - -0.054 nA at the 0.27 V level
+     - -3.16 nA at the 0.14 V level
      - 1 and 1
    * - fast_hot
-     - -2.45 nA at the 0.14 V level
+     - -2.43 nA at the 0.14 V level
      - -3.40 nA at the 0.14 V level
      - 1 and 1
 
 All hold the limit of -20 nA, the specification's leakage at rest (``weak`` and
-``weak_1v5``, extracted, CI run of this work). Toggles are counted from the second
-level on, since the first starts from rest. Every draining level has settled to within
-0.1 nA (``weak_drift``), and no level runs CK with CLK or CLKB dead (``weak_dead_clock``).
+``weak_1v5``, extracted, CI run). Toggles are counted from the second level on, since
+the first starts from rest. Every draining level has settled to within 0.05 nA
+(``weak_drift``). At slow_cold into 1.0 V one level, 0.30 V with the rail at 0.273 V,
+runs CK while CLK rises only twice in three CK periods (``weak_dead_clock``, open),
+because the lockout's rise lies only about 4 mV above the clock driver's start there;
+that level pumps (+22.8 nA).
 A stopped chain leaks about 0.2 to 5 nA, and the most negative level is the one below
 the ring's start, where the unloaded rail still falls. Before this work the slow_cold
 figure into 1.0 V was -12.32 nA at the 0.30 V level, where the clock driver gave no full
 CLK and CLKB periods; that level now pumps (+0.24 nA).
 
 With RUN tied high (the fault ``run_tied_high``), the same bench at fast_hot reads
--58.5 nA into 1.0 V (CI run of this work).
+-64.3 nA into 1.0 V (CI run).
 
 Cold start
 ----------
 
 From an empty 100 pF stand-in for the storage capacitor with no clamp, the harvester at
-its amplitude (20 kHz tone), V_OUT reaches 1.0 V in 61.8 / 162 / 18.7 us at tt, slow_cold
+its amplitude (20 kHz tone), V_OUT reaches 1.0 V in 61.4 / 163 / 18.0 us at tt, slow_cold
 and fast_hot (``coldstart``, extracted, CI run; at most 300 us). A larger store charges in
 proportion to its capacitance.
 

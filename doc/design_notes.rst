@@ -1974,12 +1974,13 @@ bias (lockout_bias), and these benches are the ones that redesign needs to conve
 Run times with every leaf drawn and the LDO
 -------------------------------------------
 
-The CI run ``.ci/run`` of this work's tree on a fresh clone with an empty HOME (8
-cores, nothing else running for its first 20 minutes, then two short ``signoff sim``
-runs of ``weak`` decks beside it) took 27 min 38 s wall, and ``time`` gave 159 minutes
-of user CPU for the whole of it. CPU minutes per bench (the sum of its runs' wall times
-in the run folders) and the longest single run, against the clock-chain work's CI run
-and the plan's budget:
+This work ran CI twice on fresh clones with an empty HOME. The first run (27 min 38 s
+wall, 155 CPU-minutes over its run folders) ended in SIGNOFF FAIL on ``weak`` at tt
+into 1.5 V and ``top_halfcycle``'s VREG at slow_cold (the two notes below); the second,
+on the mended tree, exited 0 in 28 min 21 s wall, with 162 minutes of user CPU for the
+whole of it by ``time``. CPU minutes per bench of the second run (the sum of its runs'
+wall times in the run folders, fault reruns included) and its longest single run,
+against the clock-chain work's CI run and the plan's budget:
 
 .. list-table::
    :header-rows: 1
@@ -1991,38 +1992,38 @@ and the plan's budget:
      - Budget
    * - ``osc_start``
      - 54.5
-     - 30.4
-     - 114 (fast_hot)
+     - 30.3
+     - 113 (fast_hot)
      - 30
    * - ``weak``, with the RUN fault
      - 43.8
-     - 27.1
-     - 305 (slow_cold, 1.5 V)
+     - 27.0
+     - 298 (slow_cold, 1.5 V)
      - 25
    * - ``halfcycle``
      - 34.6
-     - 21.3
-     - 215 (fast_hot)
+     - 21.5
+     - 214 (fast_hot)
      - 22
    * - ``cosim``, with its two faults
      - 32.6
-     - 30.7
-     - 442 (fast_hot)
+     - 31.2
+     - 449 (fast_hot)
      - 18
    * - ``model``, with the rhigh fault
      - 39.7
      - 19.2
-     - 535 (fast_hot)
+     - 526 (fast_hot)
      - 18
    * - ``coldstart``
      - 16.0
-     - 9.8
-     - 293 (slow_cold)
+     - 10.0
+     - 299 (slow_cold)
      - 10
    * - ``lockout`` and ``lockout_dc``
      - 6.3
-     - 4.4
-     - 47 (slow_cold)
+     - 4.1
+     - 45 (slow_cold)
      - 5
    * - LDO benches, with the second-pole fault
      - (new)
@@ -2031,29 +2032,29 @@ and the plan's budget:
      - 5
    * - ``top_halfcycle``
      - (new)
-     - 7.4
-     - 230 (fast_hot)
+     - 9.3
+     - 278 (fast_hot)
      - 12
-   * - ``clock_duty``, ``leak``, ``flow``, drawn cells' configurations
+   * - ``clock_duty``, ``leak``, ``flow``, the drawn cells' configurations
      - about 5
-     - 6.5
-     - 81 (flow)
+     - 6.6
+     - 88 (flow)
      - 8 and 15
    * - Total
      - 260
-     - 155
+     - 158
      -
      - 180, and 20 in reserve
 
 The whole run is within 30 minutes and 200 CPU-minutes, and no single run is over
-15 minutes. The machine ran this CI run about 1.8 times faster than the clock-chain
+15 minutes. The machine ran these CI runs about 1.8 times faster than the clock-chain
 work's (the same halfcycle deck took 116 s at tt alone here, against 192 s two at a
 time there), which accounts for most of the fall; the cuts of this work account for
 the rest (``osc_start`` 25 % at slow_cold, the model's own halfcycle beside its block
 runs). The ``model`` figure is its wall time, with the halfcycle's CPU hidden beside
 the block runs, about 5 minutes more at the three corners. ``cosim`` stays over its
-share of the plan. The extracted leaves slowed the ring near its start, so
-``osc_start`` needs a level more in some samples.
+share of the plan, and ``osc_start`` and ``weak`` are at theirs. On a machine as slow
+as the clock-chain work's the run would again be over 30 minutes.
 
 Weak: the first ramp, and a dead-clock level at slow_cold
 ---------------------------------------------------------

@@ -40,9 +40,10 @@ the real-number model (`model/kahtra_model.sv`), fitted at each corner by the `m
 bench from runs of the same netlists. The six drawn cells' configurations end in
 SIGNOFF PASS; `signoff/kahtra.toml` ends in SIGNOFF OPEN, with every row of the
 specification met and the open own rows listed in `signoff/pending`: the lockout's
-rows, its margin above the clock driver's start, and the LDO's off current. The run
-took RUN_WALL wall and RUN_CPU CPU-minutes on 8 cores, within the 30 minutes and 200
-CPU-minutes that CI aims at. The column "Schematic leaves" gives the CI run of the
+rows, its margin above the clock driver's start, a dead-clock level of `weak` at
+slow_cold that follows from that margin, and the LDO's off current. The run
+took 28 min 21 s wall and 162 CPU-minutes on 8 cores (`time`'s user time; 158 summed
+over the run folders), within the 30 minutes and 200 CPU-minutes that CI aims at. The column "Schematic leaves" gives the CI run of the
 clock-chain work, where the bridge, ring, lockout and mux were still simulated from
 their schematics with estimated wire loads.
 
@@ -79,11 +80,11 @@ Own rows, beside the specification's:
 | model_agree_slow | at most 15 % | slow_cold | 12.4 % | 3.57 | model | met |
 | model_agree_fast | at most 15 % | fast_hot | 1.21 % | 1.79 | model | met |
 | clock_duty | 45 to 55 % | every corner | 47.3 % at fast_hot (47.3 to 47.8) | 48.4 | clock_duty | met |
-| weak | at least -20 nA | every corner, V_OUT 1.0 V | WEAK10 | -4.90 (-0.52, -2.45) | weak | met |
-| weak_1v5 | at least -20 nA | every corner, V_OUT 1.5 V | WEAK15 | -4.19 (-3.18, -3.40) | weak | met |
-| weak_drift, _1v5 | at most 1 nA | every corner, both outputs | WEAKDRIFT | 0.093 | weak | met |
+| weak | at least -20 nA | every corner, V_OUT 1.0 V | -4.95 nA at tt (-0.054 slow_cold, -2.43 fast_hot) | -4.90 (-0.52, -2.45) | weak | met |
+| weak_1v5 | at least -20 nA | every corner, V_OUT 1.5 V | -3.86 nA at tt (-3.16 slow_cold, -3.40 fast_hot) | -4.19 (-3.18, -3.40) | weak | met |
+| weak_drift, _1v5 | at most 1 nA | every corner, both outputs | 0.049 nA worst | 0.093 | weak | met |
 | weak_toggles, _1v5 | at most 1 a level | every corner, both outputs | 1 | 1 | weak | met |
-| weak_dead_clock, _1v5 | no level | every corner, both outputs | 0 | 0 | weak | met |
+| weak_dead_clock, _1v5 | no level | every corner, both outputs | 1 level at slow_cold into 1.0 V, 0 elsewhere | 0 | weak | open (`signoff/pending`) |
 | chain_start | at most 0.30 V | slow_cold, 20 samples | 0.27 V in every sample | 0.28 worst | osc_start | met |
 | run_margin | at least 10 mV | slow_cold, 20 samples | 0.72 mV worst (4.41 nominal, 9.82 best) | -5.7 (26.0) | osc_start | open (`signoff/pending`) |
 | lockout rows | N_OFF 4.0 to 4.3, 30 to 45 mV, 1 us and others | every corner | N_OFF 3.83 at tt and 3.95 at fast_hot at most, 38 to 96 mV; no figure at slow_cold | N_OFF 3.69 to 4.02 | lockout_dc, lockout | open (`signoff/pending`) |
@@ -101,8 +102,8 @@ Own rows, beside the specification's:
 | ldo_undershoot, ldo_settling | at most 35 mV; 50 us to 1 % | every corner | 8.1 mV worst; within 1 % at once | (new) | ldo_step | met |
 | ldo_startup | at most 5 % | every corner | 0.27 % worst | (new) | ldo_start | met |
 | ldo_enable | 0.81 to 0.99 V | every corner | 0.888 to 0.940 V | (new) | ldo_start | met |
-| top_charge | at least 0 pC | every corner | TOPQ | (new) | top_halfcycle | met |
-| top_vreg_low, _high | 0.81 to 0.99 V | every corner | TOPV | (new) | top_halfcycle | met |
+| top_charge | at least 0 pC | every corner | 12.2 pC at slow_cold (38.9 tt, 105 fast_hot) | (new) | top_halfcycle | met |
+| top_vreg_low, _high | 0.81 to 0.99 V | every corner | 0.892 to 0.897 V | (new) | top_halfcycle | met |
 | stage_leak | at most 10 nA | every corner | 7.05 nA at fast_hot | 7.05 | stage_leak, the stage alone | met |
 | clk_gap | above 0 ns | every corner | 1.4 ns at fast_hot | 1.4 | clkgen_gap, the driver with four stages | met |
 | fbr_rail_peak | at least 0.40 V | slow_cold | 0.544 V | (new) | fbr_rail, the bridge alone | met |
@@ -118,7 +119,9 @@ the ring's bias rhigh ten times too long in the schematic and the layout of
 `kahtra_rosc` (spec:model_iout_slow), the mux's RUN wired to the rail (spec:weak_fast),
 the counter's window edge detector on the first synchroniser flop (spec:logic_bench),
 and the LDO's buffer device XPD left out (spec:ldo_phase_margin_fast_load, -85 degrees
-at tt). The datasheet is `doc/datasheet.rst`, with its curves drawn by `make curves`,
+at tt). Under the RUN fault `weak` reads -64.3 nA at fast_hot, under the rhigh fault the
+model's ring never reaches full swing at slow_cold and it delivers 0 uA, and under the
+bulk fault the chain leaks 26 mA (CI run). The datasheet is `doc/datasheet.rst`, with its curves drawn by `make curves`,
 `make sweep` and `make ldo-curves` and the absolute maximum ratings by `make overrange`.
 
 | Curve | |
