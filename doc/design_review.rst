@@ -317,7 +317,10 @@ covers it.
        the clock driver redrawn. In sandbox runs at slow_cold CLK and CLKB swing fully
        from a 0.26 V rail and CK's duty is 50.4 to 51.0 % between 0.26 and 0.29 V
        (design notes, "Clock driver: a NAND latch at the ring's start"). The model's
-       V_START is fitted from CLK and CLKB.
+       V_START is fitted from CLK and CLKB. With every leaf extracted the chain starts
+       at 0.27 V in all 20 samples, and one ``weak`` level at slow_cold (rail 0.273 V)
+       runs CK while CLK rises twice in three periods (CI run of 2026-12-24), because
+       the lockout's rise lies 4 mV above that start; open with finding 45.
      - ``chain_start`` over the 20 ``osc_start`` samples at slow_cold; ``weak_dead_clock``
        and ``weak_dead_clock_1v5`` at every corner; ``clk_gap``; ``model``
    * - 37
