@@ -41,11 +41,12 @@ bench from runs of the same netlists. The six drawn cells' configurations end in
 SIGNOFF PASS; `signoff/kahtra.toml` ends in SIGNOFF OPEN, with every row of the
 specification met and the open own rows listed in `signoff/pending`: the lockout's
 rows, its margin above the clock driver's start, a dead-clock level of `weak` at
-slow_cold that follows from that margin, and the LDO's off current. The run
-took 28 min 21 s wall and 162 CPU-minutes on 8 cores (`time`'s user time; 158 summed
-over the run folders), within the 30 minutes and 200 CPU-minutes that CI aims at. The column "Schematic leaves" gives the CI run of the
-clock-chain work, where the bridge, ring, lockout and mux were still simulated from
-their schematics with estimated wire loads.
+slow_cold that follows from that margin, and the LDO's off current. The run took
+28 min 21 s wall and 162 CPU-minutes on 8 cores (`time`'s user time; 158 summed over
+the run folders), within the 30 minutes and 200 CPU-minutes that CI aims at. The
+column "Schematic leaves" gives the CI run of the clock-chain work, where the bridge,
+ring, lockout and mux were still simulated from their schematics with estimated wire
+loads.
 
 | Row | Limit | Corner | Figure | Schematic leaves | Bench | Status |
 |---|---|---|---|---|---|---|
