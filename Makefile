@@ -92,7 +92,7 @@ ldo-curves: netlist layout
 	command -v gnuplot >/dev/null || apt-get install -y -qq gnuplot-nox
 	tclsh doc/ldo_plots.tcl
 
-# the core and the LDO from an empty store, outside CI (about 40 minutes at tt)
+# the core and the LDO from an empty store, outside CI (over 30 minutes at tt)
 top-coldstart: netlist layout
 	signoff sim $(CONFIG) top_coldstart --corner tt --samples 0
 

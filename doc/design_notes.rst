@@ -2089,3 +2089,13 @@ read 12.2 pC and VREG 0.8925 to 0.8975 V at slow_cold and 38.9 pC and 0.8925 to
 0.8975 V at tt. The LDO's reference starts on EN's or V_IN's rise alone; a reference
 stopped by a disturbance while both stay high does not restart, which a start-up that
 senses the rest state, not the edge, would mend.
+
+Top: the start from an empty store
+----------------------------------
+
+``make top-coldstart`` runs ``kahtra_top`` at tt from an empty 100 pF store with EN tied
+to it and the LDO on an empty 1 nF with 0.2 uA, until VREG passes 0.85 V. Its first run
+(2026-12-24) did not finish within signoff's default 30-minute time-out for a bench, so
+no start time is recorded yet. The store and C_LOAD take about 1 nC together, some
+700 us of the whole circuit at the pump's 1.5 uA, so the bench's time-out is now 150
+minutes; the model's burst run, when the model carries the LDO, is the cheaper check.

@@ -201,7 +201,8 @@ transistor (outside CI). `make crossings` runs each block's shortest bench at th
 crossings of the specification's ranges and writes its table into
 `doc/design_notes.rst` (outside CI). `make ldo-curves` draws the LDO's ripple
 rejection and load step at tt, and `make top-coldstart` starts `kahtra_top` from an
-empty 100 pF store with the LDO on 1 nF and 0.2 uA at tt (both outside CI).
+empty 100 pF store with the LDO on 1 nF and 0.2 uA at tt (both outside CI; the start
+from empty runs over 30 minutes and has no recorded result yet).
 `signoff sim signoff/kahtra.toml tmux_gate --corner tt --samples 0` runs the mux's
 gating with its real load and RUN toggling at phases that do not line up with the
 clock.
