@@ -16,16 +16,8 @@ set vdd $env(SIGNOFF_VDD)
 set vout 1.0
 cd $folder
 
-# ngspice in batch; a failed run or an error in its log stops the bench
-proc spice {name} {
-    if {[catch {exec ngspice -b $name.sp > $name.log 2>@1} message]} {
-        puts stderr "model: ngspice $name failed: $message"
-        exit 1
-    }
-    check_log $name
-}
-
-# a run started beside the others, and its end
+# ngspice in batch, started beside other runs and waited for; a failed run or an
+# error in its log stops the bench
 proc spice_start {name} {
     return [open "|ngspice -b $name.sp > $name.log 2>@1" w]
 }
@@ -36,6 +28,10 @@ proc spice_wait {name channel} {
         exit 1
     }
     check_log $name
+}
+
+proc spice {name} {
+    spice_wait $name [spice_start $name]
 }
 
 proc check_log {name} {

@@ -95,7 +95,7 @@ foreach device $devices {
     lassign $device name rest note
     set words [regexp -all -inline {\S+} $rest]
     set model ""
-    foreach candidate {sg13_lv_nmos sg13_lv_pmos rhigh cap_cmim} {
+    foreach candidate [array names kit] {
         set at [lsearch -exact $words $candidate]
         if {$at >= 0} {
             set model $candidate
