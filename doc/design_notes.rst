@@ -2099,3 +2099,15 @@ to it and the LDO on an empty 1 nF with 0.2 uA, until VREG passes 0.85 V. Its fi
 no start time is recorded yet. The store and C_LOAD take about 1 nC together, some
 700 us of the whole circuit at the pump's 1.5 uA, so the bench's time-out is now 150
 minutes; the model's burst run, when the model carries the LDO, is the cheaper check.
+
+LDO benches: the parts' netlists and the noise total
+----------------------------------------------------
+
+The first ``ldo_loop`` stopped on "unknown subckt: kahtra_ldo_ref": signoff gives a
+deck the netlists of the cells it instantiates, and the loop bench instantiates the
+LDO's three parts, which then lived only inside ``build/kahtra_ldo.spice``. Fix: each
+part is netlisted on its own as well and listed among the configuration's cells. The
+first ``ldo_psrr`` read 33 mV of output noise: ngspice gives ``onoise_total`` in V rms,
+and the deck took its square root once more. Fix: the total is read as it stands,
+1.11 mV rms at tt (``signoff sim``), near the reference's own 0.46 mV times the
+divider's 2.33.
