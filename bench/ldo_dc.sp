@@ -9,6 +9,10 @@ rload VREG 0 1e12
 * nodes of the reference and the amplifier carry nA
 .option abstol=1e-15
 
+* without a guess the operating point at slow_cold fails its stepping and falls back to
+* a transient one that does not regulate; the reference's own start is ldo_start's
+.nodeset v(xldo.vref)=0.4 v(xldo.fb)=0.4 v(VREG)=0.9
+
 * operating points at V_IN 1.0 and 1.5 V with no load and with 10 uA (90 kohm at
 * 0.9 V); the supply current at no load is the quiescent current, and with EN low
 * at 1.5 V the off current, VREG falling through a 9 Mohm load

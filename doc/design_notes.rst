@@ -2111,3 +2111,51 @@ first ``ldo_psrr`` read 33 mV of output noise: ngspice gives ``onoise_total`` in
 and the deck took its square root once more. Fix: the total is read as it stands,
 1.11 mV rms at tt (``signoff sim``), near the reference's own 0.46 mV times the
 divider's 2.33.
+
+LDO: EN raised again before VREG has drained
+--------------------------------------------
+
+With EN lowered for 300 us and raised again, VREG read 0.459 V at slow_cold and
+0.553 V at tt 200 us after the second rise, against 0.81 V, and 0.885 V at fast_hot
+(``ldo_reenable`` at V_IN 1.0 and 1.5 V, EN edges of 1 and 200 us, 1 nF and 900 kohm on
+VREG; ``signoff sim`` at the three corners, schematic). Cause: while EN was low only the
+load drained VREG, which still held 0.64 to 0.68 V when EN rose, and XFV had tied FB to
+it. The divider's capacitors kept that charge on FB after the rise, so the loop brought
+FB to VREF with VREG far below its target, and only the diode string, at well under a
+nanoampere, could move it back. The first enable works because FB and VREG start at
+VSS. Three attempts, each run with ``ldo_reenable`` and ``ldo_dc`` at the three corners:
+
+1. An nMOS switch XDV, gated by ENB, pulls VREG to VSS while EN is low, and with XFV
+   empties FB as well, so every rise of EN starts where the first one does. At 1/0.13 um
+   its gate leakage raised the off current at fast_hot from 2.20 to 2.86 nA, and
+   ``ldo_dc``'s first operating point at slow_cold failed gmin and source stepping and
+   fell back to a transient one that did not regulate (VREG 1.001 V). At 0.15/0.13 um it
+   adds 0.03 nA, and a ``.nodeset`` of VREF, FB and VREG at their regulating values lets
+   every operating point of ``ldo_dc`` converge again (VREG at slow_cold 0.93245 V
+   against 0.93246 V before). The bench still read VREG at VSS at slow_cold with V_IN
+   1.0 V and the 1 us edge: the amplifier's bias took about 280 us to start, on the first
+   rise of EN too, which the bench judges only at 300 us. Its start-up capacitor XCS hung
+   from V_IN, so it kicked SU on a ramp of V_IN alone, and on a steady V_IN the bias
+   waited for leakage to start.
+2. XS3 gated by EN held SU at V_IN while EN was low, so that a rise of EN found it high.
+   Every case then passed, but XS4 (0.5/2 um) held the whole V_IN off and the off
+   current rose to 5.73 nA.
+3. XCS hangs from EN in place of V_IN, so SU is kicked by every rise of EN, and by the
+   ramp of V_IN as before when EN is tied to it. This is the design in the tree. A switch
+   that clears SU while EN is low was tried beside it and left out: in sandbox runs at
+   slow_cold with EN low for 20, 50 and 100 us VREG read the same 200 us after the rise
+   with and without it, and it cost 0.02 nA of off current. The reference needs no such
+   switch, because XMK, still gated by VREF when EN falls, holds KICK near VSS, and the
+   second rise kicked it to 0.99 V at slow_cold.
+
+``ldo_reenable`` then reads 0.897 to 0.904 V at tt, 0.942 to 0.950 V at slow_cold and
+0.885 to 0.893 V at fast_hot, and XDV drains 1 nF to 10 mV in 38 us and 10 nF in 389 us
+at slow_cold with V_IN 1.0 V (``signoff sim``). EN raised before that leaves charge on
+VREG and FB together, which lowers VREG after the rise until the diodes restore the
+ratio. ``ldo_loop``, ``ldo_step`` and ``ldo_start`` at the three corners and
+``ldo_psrr`` at tt printed the CI run's figures to its digits, but for ldo_enable at
+slow_cold (0.945 V against 0.940 V, from the earlier start of the bias). The tt samples
+of ``ldo_dc`` read 0.857 to 0.934 V against 0.853 to 0.933 V, because the added device
+moves the mismatch draws of the devices netlisted after it. ``ldo_dc`` at the LDO's four
+crossings (``bench/crossings/kahtra_ldo.toml``) gives the crossings table's VREG to
+within 0.01 mV and the same 11.3 mV of line regulation at ss 70 C.

@@ -36,8 +36,8 @@ XS2 SX EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0
 XS3 SU VIN VIN VIN sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * copy of xb1, pulls su low once biased
 XS4 SU NB VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* 37 ff, lifts su on a vin ramp
-XCS VIN SU cap_cmim w=5u l=5u m=1
+* 37 ff, lifts su on a rise of en, also with en tied to a rising vin
+XCS EN SU cap_cmim w=5u l=5u m=1
 
 * error amplifier
 * floor of the tail, about 1 na, keeps the pair alive when xd is off
@@ -80,4 +80,6 @@ XPE PG EN VIN VIN sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0
 XP VREG PG VIN VIN sg13_lv_pmos w=5.5u l=0.5u ng=1 m=1 as=1.87p ad=1.87p ps=11.68u pd=11.68u
 * ties fb to vreg when off, or gate leak charges fb and the divider caps hold it after en
 XFV FB ENB VREG VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* empties c_load and with xfv the divider while off, so en restarts from vss as at its first rise
+XDV VREG ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends

@@ -188,11 +188,11 @@ N 1220 640 1260 640 {lab=VSS}
 C {lab_pin.sym} 1260 640 0 1 {name=l58 sig_type=std_logic lab=VSS}
 T {copy of xb1, pulls su low once biased} 1290 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 960 0 0 {name=CS model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
-N 1200 930 1200 890 {lab=VIN}
-C {lab_pin.sym} 1200 890 0 1 {name=l59 sig_type=std_logic lab=VIN}
+N 1200 930 1200 890 {lab=EN}
+C {lab_pin.sym} 1200 890 0 1 {name=l59 sig_type=std_logic lab=EN}
 N 1200 990 1200 1030 {lab=SU}
 C {lab_pin.sym} 1200 1030 0 1 {name=l60 sig_type=std_logic lab=SU}
-T {37 ff, lifts su on a vin ramp} 1290 900 0 0 0.2 0.2 {}
+T {37 ff, lifts su on a rise of en, also with en tied to a rising vin} 1290 900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1280 0 0 {name=T0 l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -423,4 +423,16 @@ C {lab_pin.sym} 3020 1350 0 1 {name=l135 sig_type=std_logic lab=VREG}
 N 3020 1280 3060 1280 {lab=VSS}
 C {lab_pin.sym} 3060 1280 0 1 {name=l136 sig_type=std_logic lab=VSS}
 T {ties fb to vreg when off, or gate leak charges fb and the divider caps hold it after en} 3090 1220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1600 0 0 {name=DV l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+N 3020 1570 3020 1530 {lab=VREG}
+C {lab_pin.sym} 3020 1530 0 1 {name=l137 sig_type=std_logic lab=VREG}
+N 2980 1600 2940 1600 {lab=ENB}
+C {lab_pin.sym} 2940 1600 0 0 {name=l138 sig_type=std_logic lab=ENB}
+N 3020 1630 3020 1670 {lab=VSS}
+C {lab_pin.sym} 3020 1670 0 1 {name=l139 sig_type=std_logic lab=VSS}
+N 3020 1600 3060 1600 {lab=VSS}
+C {lab_pin.sym} 3060 1600 0 1 {name=l140 sig_type=std_logic lab=VSS}
+T {empties c_load and with xfv the divider while off, so en restarts from vss as at its first rise} 3090 1540 0 0 0.2 0.2 {}
 T {drafted by xschem/draft_sheet.tcl from kahtra_ldo_amp.cir} -400 -120 0 0 0.3 0.3 {}
