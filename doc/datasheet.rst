@@ -702,16 +702,19 @@ Output LDO
 
 ``kahtra_ldo`` supplies the sensor chip at 0.90 V from the store (VIN is the core's
 VOUT). EN is in the VIN domain and comes from the sensor chip: while EN is low the LDO
-draws only leakage and VREG falls to VSS through its load, so a store that is still
-charging is not loaded. EN should be raised once the store is charged, on a store of at
+draws only leakage and pulls VREG to VSS, so a store that is still charging is not
+loaded and every rise of EN starts from an empty C_LOAD. At V_IN 1.0 V VREG falls below
+10 mV within 38 us of EN's fall with 1 nF and within 389 us with 10 nF (slow_cold, the
+slowest corner), and EN raised again sooner leaves VREG low until the feedback divider
+recovers. EN should be raised once the store is charged, on a store of at
 least twice C_LOAD: raising it into an empty C_LOAD shares the store's charge, and a
 2 nF store at 1.5 V falls to 0.97 to 0.99 V while VREG reaches its window. On such a
 store at slow_cold the LDO then runs down the store once V_IN is within 15 mV of VREG
 (design notes, "LDO loop: third attempt"), so a store of several times C_LOAD, or EN
 held low until the store is above about 1.1 V, is advised. C_LOAD, the sensor chip's
 decoupling, is 1 to 10 nF. Figures are of the LDO's schematic, from the CI run's
-``ldo_dc``, ``ldo_loop``, ``ldo_step`` and ``ldo_start`` at V_IN 1.0 and 1.5 V, and
-``ldo_psrr`` by ``make ldo-curves`` at tt.
+``ldo_dc``, ``ldo_loop``, ``ldo_step``, ``ldo_start`` and ``ldo_reenable`` at V_IN 1.0
+and 1.5 V, and ``ldo_psrr`` by ``make ldo-curves`` at tt.
 
 .. list-table::
    :header-rows: 1
@@ -724,7 +727,7 @@ decoupling, is 1 to 10 nF. Figures are of the LDO's schematic, from the CI run's
      - 0.891 to 0.902 / 0.927 to 0.937 / 0.881 to 0.899 V
    * - VREG over 10 mismatch samples
      - tt
-     - 0.853 to 0.933 V
+     - 0.857 to 0.934 V
    * - Line regulation (at most 10 mV)
      - V_IN 1.0 to 1.5 V
      - 7.0 / 7.5 / 9.6 mV
@@ -736,7 +739,7 @@ decoupling, is 1 to 10 nF. Figures are of the LDO's schematic, from the CI run's
      - 46.7 / 33.9 / 88.5 nA
    * - Off current from V_IN (at most 2 nA at fast_hot)
      - EN low, V_IN 1.5 V
-     - 0.16 / 0.04 / 2.20 nA (over the limit, ``signoff/pending``)
+     - 0.17 / 0.04 / 2.23 nA (over the limit, ``signoff/pending``)
    * - Phase margin (at least 45 degrees)
      - 0.1 and 10 uA, 1 and 10 nF
      - 62.1 / 62.9 / 60.9 degrees, worst at V_IN 1.5 V, 10 uA, 1 nF
@@ -751,7 +754,10 @@ decoupling, is 1 to 10 nF. Figures are of the LDO's schematic, from the CI run's
      - 0.27 / 0.10 / 0.00 %
    * - VREG 200 us after EN
      - 2 nF store at 1.5 V, empty 1 nF, 0.1 uA
-     - 0.900 / 0.940 / 0.888 V
+     - 0.900 / 0.945 / 0.888 V
+   * - VREG 200 us after EN rises again (0.81 to 0.99 V)
+     - EN low for 300 us with VREG charged, edges of 1 and 200 us, 1 nF, 900 kohm
+     - 0.897 to 0.904 / 0.942 to 0.950 / 0.885 to 0.893 V
    * - Ripple rejection from V_IN
      - tt, 10 uA, 1 nF, at 10 kHz / 1 MHz
      - 25.3 / 38.4 dB

@@ -2159,3 +2159,78 @@ of ``ldo_dc`` read 0.857 to 0.934 V against 0.853 to 0.933 V, because the added 
 moves the mismatch draws of the devices netlisted after it. ``ldo_dc`` at the LDO's four
 crossings (``bench/crossings/kahtra_ldo.toml``) gives the crossings table's VREG to
 within 0.01 mV and the same 11.3 mV of line regulation at ss 70 C.
+
+With the LDO mended the CI run's ``top_halfcycle`` reads VREG at 0.886 to 0.894 V
+against 0.892 to 0.897 V before: the amplifier's bias now starts on EN's rise at 1 us,
+so VREG leaves the 0.9 V it is held at sooner and settles to its regulated level
+(``ldo_dc`` reads 0.881 to 0.937 V) before the half-cycle that is judged.
+
+Run times of the LDO re-enable work
+-----------------------------------
+
+The CI run ``.ci/run`` of this work on a fresh clone with an empty HOME (2026-12-24,
+8 cores, nothing else running) exited 0 in 30 min 12 s wall, with 177 minutes of user
+CPU by ``time``. The spec check of ``signoff/kahtra.toml`` took 1335 s wall and its
+seven faults 347 s. CPU minutes per bench (the sum of its runs' times from the run
+folders' file times, fault reruns included) and its longest single run, against the
+previous CI run ("Run times with every leaf drawn and the LDO"):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Previous CI run
+     - This run
+     - Longest run here (s)
+   * - ``osc_start``
+     - 30.3
+     - 33.2
+     - 132 (fast_hot)
+   * - ``weak``, with the RUN fault
+     - 27.0
+     - 30.1
+     - 342 (slow_cold, 1.5 V)
+   * - ``halfcycle``
+     - 21.5
+     - 22.7
+     - 226 (fast_hot)
+   * - ``cosim``, with its two faults
+     - 31.2
+     - 33.4
+     - 477 (fast_hot)
+   * - ``model``, with the rhigh fault
+     - 19.2
+     - 20.8
+     - 556 (fast_hot)
+   * - ``coldstart``
+     - 10.0
+     - 11.7
+     - 339 (slow_cold)
+   * - ``lockout`` and ``lockout_dc``
+     - 4.1
+     - 4.4
+     - 48 (slow_cold)
+   * - LDO benches, with the second-pole fault
+     - 0.4
+     - 1.3 (``ldo_reenable`` 0.9)
+     - 19 (``ldo_reenable``, slow_cold)
+   * - ``top_halfcycle``
+     - 9.3
+     - 9.6
+     - 263 (fast_hot)
+   * - ``clock_duty``, ``leak``, ``flow``, the drawn cells' configurations
+     - 6.6
+     - 7.2
+     - 94 (flow)
+   * - Total
+     - 158
+     - 174
+     -
+
+The run is within 200 CPU-minutes but 12 s over 30 minutes of wall time, so run_budget
+is back in ``signoff/pending``. The new bench adds 0.9 CPU-minutes and no long run; the
+rest of the rise is the other runs taking 3 to 17 % longer than in the previous CI run
+(``halfcycle`` at fast_hot 226 s against 214 s, ``cosim`` at fast_hot 477 s against
+449 s), which printed the same figures as there but for the LDO's and
+``top_halfcycle``'s. No run was cut in this work.
+

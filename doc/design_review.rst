@@ -14,10 +14,11 @@ schematic runs were averaged over 15 to 30 us. Findings 36 to 41 are those of it
 review of the lockout landing, which reran ``halfcycle`` with more nodes saved and ran
 the clock driver, the weak stimulus and the lockout cell alone outside CI, and findings
 42 to 46 those of its review of the LDO, lockout and run-time plan, which worked from
-hand calculation and single-device runs. Findings that later work covers name the item
-of ``signoff/pending`` that holds them open. Each finding gives the failing case, its
-severity, the fix taken into the design, and the test or run in this project that
-covers it.
+hand calculation and single-device runs. Finding 47 was found after the LDO landed, by
+a run of the LDO with EN lowered and raised again. Findings that later work covers name
+the item of ``signoff/pending`` that holds them open. Each finding gives the failing
+case, its severity, the fix taken into the design, and the test or run in this project
+that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -430,3 +431,9 @@ covers it.
        are held until settled and running ones for whole CK periods; toggles come from
        ``weak``.
      - The run-time tables in the design notes
+   * - 47
+     - EN lowered for 300 us, then raised on a charged VREG: 0.459 V at slow_cold
+       200 us later.
+     - Blocks the LDO's function
+     - XDV empties VREG and FB while EN is low; XCS kicks the bias from EN.
+     - ``ldo_reenable``, every corner

@@ -41,9 +41,10 @@ bench from runs of the same netlists. The six drawn cells' configurations end in
 SIGNOFF PASS; `signoff/kahtra.toml` ends in SIGNOFF OPEN, with every row of the
 specification met and the open own rows listed in `signoff/pending`: the lockout's
 rows, its margin above the clock driver's start, a dead-clock level of `weak` at
-slow_cold that follows from that margin, and the LDO's off current. The run took
-28 min 21 s wall and 162 CPU-minutes on 8 cores (`time`'s user time; 158 summed over
-the run folders), within the 30 minutes and 200 CPU-minutes that CI aims at. The
+slow_cold that follows from that margin, the LDO's off current and the run's wall
+time. The run took 30 min 12 s wall and 177 CPU-minutes on 8 cores (`time`'s user
+time; 174 summed over the run folders), within the 200 CPU-minutes that CI aims at
+but 12 s over its 30 minutes (`signoff/pending`, run_budget). The
 column "Schematic leaves" gives the CI run of the clock-chain work, where the bridge,
 ring, lockout and mux were still simulated from their schematics with estimated wire
 loads.
@@ -93,18 +94,19 @@ Own rows, beside the specification's:
 | lockout_rail_power | at most 0.05 uW | tt | 0.103 uW | 0.103 | lockout_dc | open |
 | coldstart | at most 300 us | every corner | 163 us at slow_cold (61.4 tt, 18.0 fast_hot) | 161 | coldstart | met |
 | ldo_vreg_low, _high | 0.81 to 0.99 V | every corner | 0.881 to 0.937 V | (new) | ldo_dc | met |
-| ldo_vreg_low_samples, _high_samples | 0.81 to 0.99 V | tt, 10 samples | 0.853 to 0.933 V | (new) | ldo_dc | met |
+| ldo_vreg_low_samples, _high_samples | 0.81 to 0.99 V | tt, 10 samples | 0.857 to 0.934 V | (new) | ldo_dc | met |
 | ldo_dropout | 0.81 to 0.99 V | slow_cold, V_IN 1.0 V, 10 uA | 0.927 V | (new) | ldo_dc | met |
 | ldo_line, ldo_load | at most 10 mV each | every corner | 9.57 and 8.85 mV at fast_hot | (new) | ldo_dc | met |
 | ldo_quiescent | at most 100 nA | every corner | 88.5 nA at fast_hot (46.7 tt, 33.9 slow_cold) | (new) | ldo_dc | met |
-| ldo_off | at most 2 nA | fast_hot, 1.5 V | 2.20 nA | (new) | ldo_dc | open (`signoff/pending`) |
+| ldo_off | at most 2 nA | fast_hot, 1.5 V | 2.23 nA | (new) | ldo_dc | open (`signoff/pending`) |
 | ldo_phase_margin, ldo_gain_margin | at least 45 degrees, 10 dB | every corner, 0.1 and 10 uA, 1 and 10 nF | 60.9 degrees, 13.6 dB worst | (new) | ldo_loop | met |
 | ldo_phase_margin_fast_load | at least 45 degrees | tt, 10 uA, 1 nF | 77.3 degrees | (new) | ldo_loop | met |
 | ldo_undershoot, ldo_settling | at most 35 mV; 50 us to 1 % | every corner | 8.1 mV worst; within 1 % at once | (new) | ldo_step | met |
 | ldo_startup | at most 5 % | every corner | 0.27 % worst | (new) | ldo_start | met |
-| ldo_enable | 0.81 to 0.99 V | every corner | 0.888 to 0.940 V | (new) | ldo_start | met |
-| top_charge | at least 0 pC | every corner | 12.2 pC at slow_cold (38.9 tt, 105 fast_hot) | (new) | top_halfcycle | met |
-| top_vreg_low, _high | 0.81 to 0.99 V | every corner | 0.892 to 0.897 V | (new) | top_halfcycle | met |
+| ldo_enable | 0.81 to 0.99 V | every corner | 0.888 to 0.945 V | (new) | ldo_start | met |
+| ldo_reenable_low, _high | 0.81 to 0.99 V | every corner, EN low for 300 us, V_IN 1.0 and 1.5 V | 0.885 to 0.950 V | (new) | ldo_reenable | met |
+| top_charge | at least 0 pC | every corner | 12.2 pC at slow_cold (38.8 tt, 105 fast_hot) | (new) | top_halfcycle | met |
+| top_vreg_low, _high | 0.81 to 0.99 V | every corner | 0.886 to 0.894 V | (new) | top_halfcycle | met |
 | stage_leak | at most 10 nA | every corner | 7.05 nA at fast_hot | 7.05 | stage_leak, the stage alone | met |
 | clk_gap | above 0 ns | every corner | 1.4 ns at fast_hot | 1.4 | clkgen_gap, the driver with four stages | met |
 | fbr_rail_peak | at least 0.40 V | slow_cold | 0.544 V | (new) | fbr_rail, the bridge alone | met |
@@ -144,7 +146,7 @@ bulk fault the chain leaks 26 mA (CI run). The datasheet is `doc/datasheet.rst`,
 | `kahtra_clkgen` | RAIL CK CLK CLKB VSS | Non-overlapping two-phase clock (NAND latch with parallel pMOS pull-ups, each NAND fed by the other, so that it switches from the ring's start) and tapered plate drivers |
 | `kahtra_cp_stage` | IN OUT CLK CLKB VSS | Cross-coupled CMOS pump stage (nMOS 3.5 um, pMOS 8 um, L = 0.5 um) with two 4 pF MIM flying capacitors, pMOS well on OUT |
 | `kahtra_core` | AC1 AC2 VOUT VSS VDD_T TEST_EN TCLK OSC_T | The six blocks wired, four stages in a chain (`spice/kahtra_core.spice`) |
-| `kahtra_ldo` | VIN VREG EN VSS | Output LDO, 0.90 V from the store for the sensor chip: an rhigh beta-multiplier reference (`kahtra_ldo_ref`), an error amplifier with a buffered 10/1 um pMOS pass device (`kahtra_ldo_amp`) and a divider of seven pMOS diodes (`kahtra_ldo_fb`); EN in the VIN domain |
+| `kahtra_ldo` | VIN VREG EN VSS | Output LDO, 0.90 V from the store for the sensor chip: an rhigh beta-multiplier reference (`kahtra_ldo_ref`), an error amplifier with a buffered 5.5/0.5 um pMOS pass device (`kahtra_ldo_amp`) and a divider of seven pMOS diodes (`kahtra_ldo_fb`); EN in the VIN domain |
 | `kahtra_top` | AC1 AC2 VOUT VREG EN VSS VDD_T TEST_EN TCLK OSC_T | The core and the LDO on one VOUT (`spice/kahtra_top.spice`) |
 | `kahtra_counter` | clk rst_n win count[15:0] | Self-test counter of oscillator cycles in a tester window (`rtl/kahtra_counter.sv`) |
 
