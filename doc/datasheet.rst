@@ -88,7 +88,11 @@ Absolute maximum ratings
 The thin-oxide devices of the kit are rated for 1.2 V across their gate oxide and
 between drain and source, in the SG13G2 process specification (section on the MOS
 devices). The largest such voltage on any transistor of the core over one period of a
-20 kHz tone at fast_hot (``make overrange``, extracted):
+20 kHz tone at fast_hot (``make overrange``, extracted) is given in the table below.
+The table covers the core. The LDO's gates on V_IN (its EN inverters, its bias and
+start-up devices, and with EN low its pass device and the switches that hold VREG and
+FB at VSS) see the whole V_IN, up to 1.5 V at the storage clamp. The LDO is held to the
+same 1.2 V rating, and it exceeds that rating whenever V_IN is above 1.2 V.
 
 .. list-table::
    :header-rows: 1

@@ -15,10 +15,11 @@ review of the lockout landing, which reran ``halfcycle`` with more nodes saved a
 the clock driver, the weak stimulus and the lockout cell alone outside CI, and findings
 42 to 46 those of its review of the LDO, lockout and run-time plan, which worked from
 hand calculation and single-device runs. Finding 47 was found after the LDO landed, by
-a run of the LDO with EN lowered and raised again. Findings that later work covers name
-the item of ``signoff/pending`` that holds them open. Each finding gives the failing
-case, its severity, the fix taken into the design, and the test or run in this project
-that covers it.
+a run of the LDO with EN lowered and raised again, and finding 48 by a reading of the
+absolute maximum ratings against the LDO. Findings that later work covers name the
+item of ``signoff/pending`` that holds them open. Each finding gives the failing case,
+its severity, the fix taken into the design, and the test or run in this project that
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -437,3 +438,9 @@ that covers it.
      - Blocks the LDO's function
      - XDV empties VREG and FB while EN is low; XCS kicks the bias from EN.
      - ``ldo_reenable``, every corner
+   * - 48
+     - The absolute maximum ratings covered only the core, while the LDO's gates see
+       V_IN up to 1.5 V.
+     - Documentation
+     - Stated, with the LDO over the 1.2 V rating above V_IN 1.2 V.
+     - No run
