@@ -2153,8 +2153,9 @@ VSS. Three attempts, each run with ``ldo_reenable`` and ``ldo_dc`` at the three 
 at slow_cold with V_IN 1.0 V (``signoff sim``). EN raised before that leaves charge on
 VREG and FB together, which lowers VREG after the rise until the diodes restore the
 ratio. ``ldo_loop``, ``ldo_step`` and ``ldo_start`` at the three corners and
-``ldo_psrr`` at tt printed the CI run's figures to its digits, but for ldo_enable at
-slow_cold (0.945 V against 0.940 V, from the earlier start of the bias). The tt samples
+``ldo_psrr`` at tt printed the previous CI run's figures to its digits, but for
+ldo_enable at slow_cold (0.945 V against 0.940 V, from the earlier start of the bias).
+The tt samples
 of ``ldo_dc`` read 0.857 to 0.934 V against 0.853 to 0.933 V, because the added device
 moves the mismatch draws of the devices netlisted after it. ``ldo_dc`` at the LDO's four
 crossings (``bench/crossings/kahtra_ldo.toml``) gives the crossings table's VREG to
