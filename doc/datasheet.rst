@@ -711,8 +711,8 @@ loaded, and once VREG has drained a rise of EN starts as the first one does. At 
 1.0 V VREG falls below 10 mV within 38 us of EN's fall with 1 nF and within 389 us
 with 10 nF (slow_cold, the slowest corner), and EN raised again sooner leaves VREG low
 until the feedback divider recovers. EN should be raised once the store is charged, on
-a store of at
-least twice C_LOAD: raising it into an empty C_LOAD shares the store's charge, and a
+a store of at least twice C_LOAD: raising it into an empty C_LOAD shares the store's
+charge, and a
 2 nF store at 1.5 V falls to 0.97 to 0.99 V while VREG reaches its window. On such a
 store at slow_cold the LDO then runs down the store once V_IN is within 15 mV of VREG
 (design notes, "LDO loop: third attempt"), so a store of several times C_LOAD, or EN
