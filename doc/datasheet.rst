@@ -716,9 +716,9 @@ charge, and a 2 nF store at 1.5 V falls to 0.97 to 0.99 V while VREG reaches its
 window. On such a store at slow_cold the LDO then runs down the store once V_IN is
 within 15 mV of VREG (design notes, "LDO loop: third attempt"), so a store of
 several times C_LOAD, or EN held low until the store is above about 1.1 V, is advised.
-C_LOAD, the sensor chip's decoupling, is 1 to 10 nF. Figures are of the LDO's schematic, from the CI run's
-``ldo_dc``, ``ldo_loop``, ``ldo_step``, ``ldo_start`` and ``ldo_reenable`` at V_IN 1.0
-and 1.5 V, and ``ldo_psrr`` by ``make ldo-curves`` at tt.
+C_LOAD, the sensor chip's decoupling, is 1 to 10 nF. Figures are of the LDO's
+schematic, from the CI run's ``ldo_dc``, ``ldo_loop``, ``ldo_step``, ``ldo_start`` and
+``ldo_reenable`` at V_IN 1.0 and 1.5 V, and ``ldo_psrr`` by ``make ldo-curves`` at tt.
 
 .. list-table::
    :header-rows: 1
